@@ -1,0 +1,41 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SIZES := design/sizes.tcl
+SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
+LAYOUT_SOURCES := $(wildcard layout/*.tcl)
+
+.PHONY: all netlist layout extract op bench-time test signoff clean
+
+all: netlist layout extract
+
+netlist: build/netlist/chimatch_lna.spice
+
+build/netlist/chimatch_lna.spice: $(SCHEMATICS) $(SIZES) xschem/xschemrc xschem/netlist.sh
+	sh xschem/netlist.sh
+
+layout: build/layout/chimatch_lna.mag
+
+build/layout/chimatch_lna.mag: $(LAYOUT_SOURCES) $(SIZES)
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/chimatch_lna.tcl < /dev/null
+
+extract: build/extracted/chimatch_lna.spice
+
+build/extracted/chimatch_lna.spice: build/layout/chimatch_lna.mag build/netlist/chimatch_lna.spice
+	signoff extract signoff/lna.toml chimatch_lna
+
+op: build/netlist/chimatch_lna.spice
+	tclsh bin/chimatch op --corner tt_27
+
+bench-time: build/extracted/chimatch_lna.spice
+	tclsh bin/chimatch sim benches/twotone.sp --netlist build/extracted/chimatch_lna.spice --corner tt_27
+
+test:
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/lna.toml
+
+clean:
+	rm -rf build

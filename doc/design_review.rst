@@ -1,0 +1,171 @@
+Design review findings
+======================
+
+The plan was read against the specification before design work, and the signal path was then simulated at tt_27. The tables below keep each finding, its fix and what covers it. A finding whose covering case is not built yet names the step that adds it, and its state says so. Step numbers are those of the order of work in the architecture.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - 1
+     - IIP3 at tt_27 cannot reach -8 dBm with the output branch at 1.6 mA
+     - high
+     - output branch sized from the IIP3 row at ff_m20, third derivative of ID in the tables, two-tone levels and IM3 slope check stated
+     - twotone bench at tt_27 and ff_m20 with the slope cross-check (step 7), tool IIP3 prediction (step 5)
+     - open
+   * - 2
+     - supply current reaches 6 mA at ss_80 because res_xhigh_po falls with temperature
+     - high
+     - supply current budgeted at the 80 C corners, weak-inversion reference device, optional res_high_po segment
+     - dc bench at all seven corners (step 7), `make crossings` (step 10)
+     - open
+   * - 3
+     - shorting Cx moves S21 at 1.2 GHz by 0.7 to 2 dB only, so spec:s21 still passes
+     - high
+     - second fault entry cx_short_flatness against an S21 flatness goal, Cx inside the active inductor cell
+     - fault entries cx_short and cx_short_flatness (step 7)
+     - open, Cx is inside the active_inductor cell since step 1
+   * - 4
+     - the NF budget left out the residual of uncancelled noise at 1.2 GHz
+     - medium
+     - residual term in the noise factor, CS/CG ratio held within 15 % and 15 degrees
+     - cancellation case (step 3), noise bench at ss_80 (step 7)
+     - open
+   * - 5
+     - halving M3 and M4 moves NF by a few tenths of a dB only
+     - medium
+     - second entry cs_half_width_ratio on the cancellation check
+     - fault entries cs_half_width and cs_half_width_ratio (step 7)
+     - open
+   * - 6
+     - the DC current of M9 flows out of d3, so I3 = I4 - I9 and M5 comes out low
+     - medium
+     - DC solution of d3 includes the active inductor port, .op prints I3, I4, I9 and I5
+     - `chimatch check` against .op (step 5), dc bench (step 7); `make op` prints every drain current since step 1
+     - open
+   * - 7
+     - device tables without VSB mispredict gm2 by 15 to 19 %
+     - medium
+     - VSB of 0, 0.4 and 0.8 V, columns for gmb, Cgg, Cdb and Csb
+     - tcltest case on the VSB = 0.8 V row (step 2)
+     - open
+   * - 8
+     - the equation 22 split puts NF at 4.75 to 6.1 dB
+     - medium
+     - equation 18 is a hard constraint, equation 22 is reported only, CG share below 0.8 refused
+     - tcltest case just past the bound (step 5)
+     - open
+   * - 9
+     - extracted two-tone runs with a many-unit decoupling array take 36 minutes of CI
+     - medium
+     - ten or fewer decoupling devices, short two-tone deck, 90 s a run, CI within 45 minutes on two cores
+     - extracted two-tone run time in doc/first_cut.rst (step 1), CI log
+     - open, first timing recorded
+   * - 10
+     - the S21 budget left out the follower's body effect
+     - low
+     - S21 budgeted as 0.8 R3/Rs
+     - prediction against mid-band S21 (step 5)
+     - open
+
+Simulations after the review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - 11
+     - third-order products already at the input node set IIP3 near -9 dBm
+     - high
+     - IIP3 predicted as the phased sum of both paths' products, levers gm1 R1 and the overdrives
+     - IIP3 procedure case (step 3), prediction against the two-tone bench (steps 5 and 7)
+     - open
+   * - 12
+     - NF, IIP3 and supply current bind together at tt
+     - high
+     - every corner evaluated inside the sizing loop, unmet rows kept on the pending list
+     - corner predictions against the benches (steps 5 and 8)
+     - open
+   * - 13
+     - flicker noise of M3 and bias resistors behind small coupling capacitors raise NF at 0.1 and 0.2 GHz
+     - medium
+     - noise table with the flicker share, M3 and M5 in nfet_01v8_lvt at L = 0.35 um, 10 pF coupling capacitors with 100 kohm or more
+     - noise table case (step 2), bias-noise figure (step 7)
+     - open, the first cut uses nfet_01v8_lvt at 0.35 um and 10 pF
+   * - 14
+     - M2's current set by R2 lets gm2 and S11 drift over corners
+     - high
+     - M2's current drawn from `in` by a mirrored sink
+     - gm2 per corner against .op (step 5), S11 at all corners (step 8)
+     - open, the first cut has the sink (M12)
+
+Review of the first work orders
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20 8
+
+   * - failing case
+     - fix
+     - covered by
+     - state
+   * - matching_sign_flip with the whole test suite as its command is refused
+     - the fault runs only the matching test file, with the failure line as `says`
+     - fault entry matching_sign_flip (step 3)
+     - open
+   * - a third derivative taken from three points checks the second derivative at best
+     - central difference over five separate .op runs
+     - table derivative case (step 2)
+     - open
+   * - a follower gain of 0.5 in place of 0.41 to 0.45 cancels out of the CS/CG ratio
+     - each path's gain, the match, the d3 operating point and the split get their own ngspice cases
+     - equation cases (steps 3 and 4)
+     - open
+   * - the match equation cited to the wrong section, and the paper's misprint of R7 for R5
+     - Zin is section 2.2 (equation 4), the low-frequency form section 2.3, R5 used in place of R7
+     - equation cases (step 3)
+     - open
+   * - coverage claimed before the covering case exists
+     - coverage is marked by the step that builds the case
+     - this table
+     - fixed
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 20 8
+
+   * - #
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - 1
+     - a start-up bench with a 1 us ramp passes a start-up circuit that is too weak, because the filter capacitors kick the loop out of its zero state, and a bias that settles at a wrong current or oscillates passes too
+     - the bench ramps vdd in 1 us and in 10 ms and interrupts the supply briefly, and `started` is 1 only if every branch current settles within 10 % of its intended value in all three
+     - start-up bench (step 7), rule kept in the todo:bench:startup row of signoff/pending
+     - not built yet
+   * - 2
+     - with the real active inductor the active devices add noise that a resistor load does not
+     - the sizing step weighs a d3 load made mainly of a resistor to a decoupled node at the d3 level against the active inductor
+     - the miss:ai_noise row of signoff/pending, noise bench (step 7)
+     - still open

@@ -1,0 +1,3 @@
+vsupply vdd 0 {vdd}
+xdut in out vdd 0 chimatch_lna
+.end

@@ -1,0 +1,7 @@
+[[corner]]
+name = "tt_27"
+process = "tt"
+vdd = 1.8
+
+[[spec]]
+name = "s21"

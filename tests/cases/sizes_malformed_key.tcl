@@ -1,0 +1,3 @@
+array set sizes {
+    M1 nfet_01v8
+}

@@ -1,0 +1,1 @@
+set sizes "M1.wf 2.0"

@@ -1,0 +1,3 @@
+array set sizes {
+    M1.model nfet_01v8  M1.wf 2.0  M1.nf 4  M1.l 0.15  M1.w 8.0  M1.width 8.0
+}

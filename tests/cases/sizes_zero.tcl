@@ -1,0 +1,4 @@
+array set sizes {
+    M1.model nfet_01v8  M1.wf 2.0  M1.nf 4  M1.l 0.15  M1.w 8.0
+    R1.model res_high_po_5p73  R1.l 0
+}

@@ -1,0 +1,70 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+test cli-1.1 {sizes prints one line for every device} -body {
+    lassign [run_chimatch sizes] code output
+    set printed {}
+    foreach line [split $output \n] {
+        lappend printed [lindex $line 0]
+    }
+    expr {$code == 0 && $printed eq [chimatch::sizes::devices [chimatch::sizes::load]]}
+} -result 1
+
+test cli-1.2 {sizes prints the model and fields of a device} -body {
+    lassign [run_chimatch sizes [file join $cases sizes_small.tcl]] code output
+    list $code [lsearch -inline [split $output \n] {M2 *}]
+} -result {0 {M2      pfet_01v8           wf=0.42 nf=3 l=0.15 w=1.26}}
+
+test cli-1.3 {sizes of a garbled file fails} -body {
+    run_chimatch sizes [file join $cases sizes_garbled.tcl]
+} -match glob -result {1 {chimatch: *sizes_garbled.tcl: Tcl error: missing close-brace}}
+
+test cli-1.4 {sizes of a missing file fails} -body {
+    run_chimatch sizes [file join $cases no_such_sizes.tcl]
+} -match glob -result {1 {chimatch: sizes file *no_such_sizes.tcl not found}}
+
+set number 0
+foreach command {tables size predict check} {
+    incr number
+    test cli-2.$number "$command says it is not built yet" -body {
+        run_chimatch $command
+    } -result [list 1 "chimatch: $command is not built yet"]
+}
+
+test cli-2.5 {op with an unknown option fails} -body {
+    run_chimatch op --corners tt_27
+} -result {1 {chimatch: unknown option --corners}}
+
+test cli-2.6 {sim of a missing bench fails} -body {
+    run_chimatch sim [file join $cases no_such_bench.sp] --netlist [file join $cases tiny_netlist.spice]
+} -match glob -result {1 {chimatch: *no_such_bench.sp is missing}}
+
+test cli-2.7 {sim prints the figures, the run time and the device count} -body {
+    lassign [run_chimatch sim [file join $cases bench_divider.sp] --netlist [file join $cases tiny_netlist.spice]] code output
+    list $code [regexp {half_v = 9.0+e-01} $output] [regexp {seconds = [0-9.]+} $output] [regexp {devices = 2} $output]
+} -result {0 1 1 1}
+
+test cli-3.1 {no command prints the usage and fails} -body {
+    lassign [run_chimatch] code output
+    list $code [string match {usage: chimatch command*} $output]
+} -result {2 1}
+
+test cli-3.2 {an unknown command fails} -body {
+    lassign [run_chimatch sizing] code output
+    list $code [string match {chimatch: unknown command 'sizing'*} $output]
+} -result {2 1}
+
+test cli-3.3 {extra arguments fail} -body {
+    lassign [run_chimatch sizes one two] code output
+    list $code [string match {chimatch: wrong arguments for sizes*} $output]
+} -result {2 1}
+
+test cli-3.4 {doctor with a stray argument fails} -body {
+    run_chimatch doctor -kit
+} -result {1 {chimatch: usage: chimatch doctor ?-kit name?}}
+
+test cli-3.5 {help prints the usage} -body {
+    lassign [run_chimatch help] code output
+    list $code [string match {usage: chimatch command*} $output]
+} -result {0 1}
+
+cleanupTests

@@ -1,0 +1,60 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# corners of the limits file
+test sim-corners-1 {the locked limits file gives the seven corners} -body {
+    lsort [dict keys [chimatch::sim::corners signoff/lna.limits.toml]]
+} -result {ff_m20 fs_80 fs_m20 sf_80 sf_m20 ss_80 tt_27}
+
+test sim-corners-2 {a corner carries process, supply and temperature} -body {
+    set corner [chimatch::sim::corner ss_80 signoff/lna.limits.toml]
+    list [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]
+} -result {ss 1.8 80}
+
+test sim-corners-3 {a missing limits file fails} -body {
+    chimatch::sim::corners [file join $cases no_such_limits.toml]
+} -returnCodes error -match glob -result {*limits file*is missing}
+
+test sim-corners-4 {a corner line that cannot be read fails} -body {
+    chimatch::sim::corners [file join $cases limits_garbled.toml]
+} -returnCodes error -match glob -result {*cannot read corner line*}
+
+test sim-corners-5 {a corner without a temperature fails} -body {
+    chimatch::sim::corners [file join $cases limits_no_temp.toml]
+} -returnCodes error -match glob -result {*has no temp}
+
+test sim-corners-6 {an unknown corner name fails} -body {
+    chimatch::sim::corner tt_125 signoff/lna.limits.toml
+} -returnCodes error -match glob -result {*unknown corner tt_125*}
+
+# deck assembly
+test sim-deck-1 {the deck loads the corner's models and temperature before the bench} -body {
+    set corner [chimatch::sim::corner fs_m20 signoff/lna.limits.toml]
+    set text [chimatch::sim::deck benches/noise.sp [file join $cases tiny_netlist.spice] $corner]
+    set lines [split $text \n]
+    list [string match "*sky130.lib.spice fs" [lindex $lines 1]] [lindex $lines 2] [lindex $lines 3] \
+        [expr {[string first "{vdd}" $text] < 0}]
+} -result {1 {.temp -20} {.param vdd=1.8} 1}
+
+test sim-deck-2 {a bench without a title line fails} -body {
+    set corner [chimatch::sim::corner tt_27 signoff/lna.limits.toml]
+    chimatch::sim::deck [file join $cases bench_no_title.sp] [file join $cases tiny_netlist.spice] $corner
+} -returnCodes error -match glob -result {*has no title line}
+
+# runs
+test sim-run-1 {a tiny run gives its figure} -body {
+    set folder [scratch simrun1]
+    set result [chimatch::sim::run [file join $cases bench_divider.sp] [file join $cases tiny_netlist.spice] tt_27 $folder]
+    format %.3f [dict get $result figures half_v]
+} -result 0.900
+
+test sim-run-2 {a run that prints no figure fails} -body {
+    set folder [scratch simrun2]
+    chimatch::sim::run [file join $cases bench_silent.sp] [file join $cases tiny_netlist.spice] tt_27 $folder
+} -returnCodes error -match glob -result {*printed no figure}
+
+test sim-run-3 {an ngspice error fails the run} -body {
+    set folder [scratch simrun3]
+    chimatch::sim::run [file join $cases bench_broken.sp] [file join $cases tiny_netlist.spice] tt_27 $folder
+} -returnCodes error -match glob -result {*ngspice*}
+
+cleanupTests

@@ -1,0 +1,158 @@
+namespace eval ::chimatch::cli {
+    variable usage {usage: chimatch command ?arguments?
+
+commands:
+  sizes ?file?        print the device sizes (default design/sizes.tcl)
+  doctor ?-kit name?  check the tools, the kit and the sizes file
+  tables              not built yet
+  size                not built yet
+  predict             not built yet
+  check               not built yet
+  op ?--corner name? ?--netlist file?
+                      operating point of every transistor into build/op/
+  sim bench ?--corner name? ?--netlist file?
+                      run one testbench, print its figures and its run time}
+}
+
+proc ::chimatch::main {arguments} {
+    variable ::chimatch::cli::usage
+    set command [lindex $arguments 0]
+    set rest [lrange $arguments 1 end]
+    try {
+        switch -exact -- $command {
+            sizes {
+                return [cli::sizes {*}$rest]
+            }
+            doctor {
+                return [cli::doctor {*}$rest]
+            }
+            op {
+                return [cli::op {*}$rest]
+            }
+            sim {
+                return [cli::sim {*}$rest]
+            }
+            tables - size - predict - check {
+                fail "$command is not built yet"
+            }
+            help - -help - --help {
+                puts $usage
+                return 0
+            }
+            {} {
+                puts stderr $usage
+                return 2
+            }
+            default {
+                puts stderr "chimatch: unknown command '$command'\n\n$usage"
+                return 2
+            }
+        }
+    } trap CHIMATCH {message} {
+        puts stderr "chimatch: $message"
+        return 1
+    } trap {TCL WRONGARGS} {message} {
+        puts stderr "chimatch: wrong arguments for $command\n\n$usage"
+        return 2
+    }
+}
+
+proc ::chimatch::cli::sizes {{path {}}} {
+    set sizes [::chimatch::sizes::load $path]
+    foreach device [::chimatch::sizes::devices $sizes] {
+        if {[dict exists $sizes $device.model]} {
+            set model [dict get $sizes $device.model]
+        } else {
+            set model cap_mim_m3_1
+        }
+        set values {}
+        foreach field {wf nf l w mult} {
+            if {[dict exists $sizes $device.$field]} {
+                lappend values $field=[dict get $sizes $device.$field]
+            }
+        }
+        puts [format {%-7s %-19s %s} $device $model [join $values]]
+    }
+    return 0
+}
+
+proc ::chimatch::cli::doctor {args} {
+    set kit sky130A
+    if {[info exists ::env(PDK)] && $::env(PDK) ne {}} {
+        set kit $::env(PDK)
+    }
+    if {[llength $args] == 2 && [lindex $args 0] eq "-kit"} {
+        set kit [lindex $args 1]
+    } elseif {[llength $args] != 0} {
+        ::chimatch::fail "usage: chimatch doctor ?-kit name?"
+    }
+
+    set problems 0
+    foreach tool $::chimatch::tools {
+        if {[catch {::chimatch::require_tool $tool} result]} {
+            puts "missing  $result"
+            incr problems
+        } else {
+            puts "ok       $tool ($result)"
+        }
+    }
+    if {[catch {::chimatch::require_kit $kit} result]} {
+        puts "refused  $result"
+        incr problems
+    } else {
+        puts "ok       kit $kit ($result)"
+    }
+    if {[catch {::chimatch::sizes::load} result]} {
+        puts "broken   $result"
+        incr problems
+    } else {
+        puts "ok       sizes ([llength [::chimatch::sizes::devices $result]] devices)"
+    }
+
+    if {$problems > 0} {
+        ::chimatch::fail "doctor found $problems problem(s)"
+    }
+    return 0
+}
+
+# options of op and sim
+proc ::chimatch::cli::options {arguments defaults} {
+    set options $defaults
+    if {[llength $arguments] % 2} {
+        ::chimatch::fail "options come in pairs: $arguments"
+    }
+    foreach {key value} $arguments {
+        set name [string trimleft $key -]
+        if {![string match --* $key] || ![dict exists $defaults $name]} {
+            ::chimatch::fail "unknown option $key"
+        }
+        dict set options $name $value
+    }
+    return $options
+}
+
+proc ::chimatch::cli::op {args} {
+    set root $::chimatch::root
+    set options [options $args [dict create corner tt_27 \
+        netlist [file join $root build netlist chimatch_lna.spice]]]
+    set tablefile [::chimatch::op::table [dict get $options netlist] [dict get $options corner] \
+        [file join $root build op]]
+    puts -nonewline [::chimatch::read_text $tablefile]
+    puts "written to $tablefile"
+    return 0
+}
+
+proc ::chimatch::cli::sim {bench args} {
+    set root $::chimatch::root
+    set options [options $args [dict create corner tt_27 \
+        netlist [file join $root build netlist chimatch_lna.spice]]]
+    set corner [dict get $options corner]
+    set folder [file join $root build sim [file rootname [file tail $bench]]_$corner]
+    set result [::chimatch::sim::run $bench [dict get $options netlist] $corner $folder]
+    dict for {name value} [dict get $result figures] {
+        puts "$name = $value"
+    }
+    puts [format "seconds = %.1f" [dict get $result seconds]]
+    puts "devices = [::chimatch::sim::devices [dict get $options netlist]]"
+    return 0
+}

@@ -1,0 +1,127 @@
+namespace eval ::chimatch::sim {}
+
+# corners from the locked limits file
+proc ::chimatch::sim::corners {{path ""}} {
+    if {$path eq ""} {set path [file join $::chimatch::root signoff lna.limits.toml]}
+    if {![file readable $path]} {
+        ::chimatch::fail "limits file $path is missing"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    lappend lines {[[end]]}
+    set corners [dict create]
+    set current ""
+    set inside 0
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[string index $line 0] eq "\["} {
+            if {$inside} {
+                foreach key {name process vdd temp} {
+                    if {![dict exists $current $key]} {
+                        ::chimatch::fail "a corner in $path has no $key"
+                    }
+                }
+                dict set corners [dict get $current name] $current
+            }
+            set inside [expr {$line eq {[[corner]]}}]
+            set current [dict create]
+            continue
+        }
+        if {!$inside} continue
+        if {![regexp {^(\w+)\s*=\s*(?:"([^"]*)"|([-+0-9.eE]+))$} $line -> key text number]} {
+            ::chimatch::fail "cannot read corner line '$line' in $path"
+        }
+        dict set current $key [expr {$text ne "" ? $text : $number}]
+    }
+    if {[dict size $corners] == 0} {
+        ::chimatch::fail "no corner in $path"
+    }
+    return $corners
+}
+
+proc ::chimatch::sim::corner {name {path ""}} {
+    set corners [corners $path]
+    if {![dict exists $corners $name]} {
+        ::chimatch::fail "unknown corner $name (known: [dict keys $corners])"
+    }
+    return [dict get $corners $name]
+}
+
+# deck text: models and corner first, then the netlist and the bench body
+proc ::chimatch::sim::deck {benchfile netlist corner} {
+    foreach path [list $benchfile $netlist] {
+        if {![file readable $path]} {
+            ::chimatch::fail "$path is missing"
+        }
+    }
+    set handle [open $benchfile]
+    set body [split [read $handle] \n]
+    close $handle
+    set title [lindex $body 0]
+    if {[string index $title 0] ne "*"} {
+        ::chimatch::fail "$benchfile has no title line"
+    }
+    set vdd [dict get $corner vdd]
+    set kit [::chimatch::require_kit $::chimatch::kit]
+    set text [list $title \
+        ".lib $kit/libs.tech/combined/sky130.lib.spice [dict get $corner process]" \
+        ".temp [dict get $corner temp]" \
+        ".param vdd=$vdd" \
+        ".include [file normalize $netlist]"]
+    foreach line [lrange $body 1 end] {
+        lappend text [string map [list "{vdd}" $vdd] $line]
+    }
+    return [join $text \n]
+}
+
+# one batch run in its own folder; figures are the "name = number" lines
+proc ::chimatch::sim::run {benchfile netlist cornername folder} {
+    ::chimatch::require_tool ngspice
+    set corner [corner $cornername]
+    file mkdir $folder
+    set deckfile [file join $folder [file rootname [file tail $benchfile]].sp]
+    set handle [open $deckfile w]
+    puts $handle [deck $benchfile $netlist $corner]
+    close $handle
+    set logfile [file join $folder ngspice.out]
+    set started [clock milliseconds]
+    set status [catch {exec ngspice -b $deckfile >& $logfile} message]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set handle [open $logfile]
+    set log [read $handle]
+    close $handle
+    if {$status} {
+        ::chimatch::fail "ngspice failed on $deckfile, see $logfile"
+    }
+    foreach pattern {{(?n)^Error.*$} {(?n)^.*[Ff]atal.*$} {(?n)^.*could not find a valid modelname.*$}} {
+        if {[regexp $pattern $log found]} {
+            ::chimatch::fail "ngspice reported '$found' on $deckfile"
+        }
+    }
+    set figures [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                ::chimatch::fail "cannot read figure line '$line' in $logfile"
+            }
+            dict set figures $name $value
+        }
+    }
+    if {[dict size $figures] == 0} {
+        ::chimatch::fail "$deckfile printed no figure"
+    }
+    return [dict create figures $figures seconds $seconds log $logfile]
+}
+
+# kit devices in a netlist, counted line by line as the simulator sees them
+proc ::chimatch::sim::devices {netlist} {
+    set handle [open $netlist]
+    set count 0
+    while {[gets $handle line] >= 0} {
+        if {[regexp -nocase {^\s*x\S*\s.*\msky130_fd_pr__} $line]} {incr count}
+    }
+    close $handle
+    return $count
+}

@@ -1,0 +1,68 @@
+# chimatch
+
+chimatch sizes `chimatch_lna`, an inductorless, noise-cancelling wideband LNA for SKY130 at 1.8 V, and proves its sizes in ngspice and in a Magic layout. The input is a gm-boosted common-gate stage (M1, M2, R1) that sets the 50 ohm match. A current-reuse common-source pair (M3, M4) senses the same input, and its gain cancels the channel noise of M2 at the output. An active inductor (M7 to M11, R5, R6, Cx) shunt-peaks the common-source output node, and an output stage (M5, M6) sums both paths and matches the output through 1/gm6. The circuit follows "A CMOS 3.5 GHz Bandwidth Low Noise Amplifier Using Active Inductor" (sections 2.1 to 2.5). The bias is inside the block, which starts by itself.
+
+## Pins
+
+| pin | direction | DC level (tt, 27 C) | use |
+|---|---|---|---|
+| in | input | about 0.8 V | 50 ohm RF input, AC coupled off chip |
+| out | output | about 0.75 V | 50 ohm RF output, AC coupled off chip |
+| vdd | supply | 1.8 V | |
+| vss | ground | 0 V | also the substrate |
+
+## Specification
+
+The rows hold from 0.1 to 1.2 GHz with 50 ohm source and load, at every corner of signoff/lna.limits.toml (tt at 27 C, ss at 80 C, ff at -20 C, sf and fs at -20 C and 80 C), after extraction.
+
+| row | limit | kind |
+|---|---|---|
+| S21 | at least 12 dB | binding |
+| S11 | at most -10 dB | binding |
+| NF, 0.2 to 1.2 GHz | at most 4.5 dB | binding, also over 30 mismatch samples |
+| IIP3, tones at 1.0 and 1.01 GHz | at least -8 dBm | binding |
+| supply current, bias included | at most 6 mA | binding |
+| Rollett K, 0.05 to 6 GHz | above 1 | binding |
+| bias start-up after a supply ramp | started | binding |
+| S22 | at most -10 dB | stretch |
+| NF, 0.1 to 1.2 GHz | at most 3.5 dB | stretch |
+| area | at most 0.05 mm2 | stretch |
+| NF added by the bias network | at most 0.1 dB | stretch |
+
+Every figure that is not met yet, and every part that is not built yet, is listed in signoff/pending.
+
+## Set-up and use
+
+On a fresh machine, from the project root:
+
+    bash .ci/run      # installs what is missing, tests, builds, signs off, prints signoff/pending
+    make test         # the tests alone; the last line reads "N passed, N failed"
+
+`make` builds the schematic netlist, the layout and the extracted netlist into build/. `make op` writes the operating point at tt and 27 C into build/op/. `make signoff` runs `signoff run signoff/lna.toml`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| tclsh 8.6 with tcltest | the chimatch tool and its tests |
+| ngspice 45 | every simulation |
+| xschem 3.4 | schematics and the schematic netlist |
+| Magic 8.3 | layout, extraction |
+| netgen | LVS, called by `signoff` |
+| SKY130 PDK (sky130A under $PDK_ROOT) | models, device generators, DRC and LVS set-up |
+| signoff | the project's sign-off: DRC, LVS, extraction, benches against the limits, planted faults |
+
+Only a run of `signoff run signoff/lna.toml` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Files
+
+| path | contents |
+|---|---|
+| tool/, bin/chimatch | the Tcl package and its command-line front end |
+| design/sizes.tcl | every width, length, finger count, resistor and capacitor |
+| xschem/ | schematics and symbols |
+| layout/ | Magic Tcl layout scripts |
+| benches/ | ngspice testbenches |
+| signoff/ | lna.toml, the locked lna.limits.toml, pending |
+| doc/ | first-cut report, design review table |
+| tests/ | tcltest suites, tests/cases, tests/faults |
