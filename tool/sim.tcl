@@ -87,7 +87,11 @@ proc ::chimatch::sim::run {benchfile netlist cornername folder} {
     close $handle
     set logfile [file join $folder ngspice.out]
     set started [clock milliseconds]
-    set status [catch {exec ngspice -b $deckfile >& $logfile} message]
+    # ngspice leaves files such as bsim4v5.out in its working folder
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b [file tail $deckfile] >& [file tail $logfile]} message]
+    cd $here
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set handle [open $logfile]
     set log [read $handle]
