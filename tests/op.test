@@ -29,7 +29,7 @@ test op-table-2 {drain current in uA agrees with the supply current in mA} -body
     set lines [split [string trim [read $handle]] \n]
     close $handle
     set row [split [lindex $lines 1] \t]
-    regexp {([0-9.eE+-]+) mA} [lindex $lines end] -> idd
+    regexp {supply current\t([0-9.eE+-]+) mA} [lindex $lines end-2] -> idd
     set id [lindex $row 2]
     list [lindex $row 0] [lindex $row 1] [expr {abs($id / ($idd * 1000.0) - 1) < 1e-3}] [expr {$id > 100}]
 } -result {m1 nfet_01v8 1 1}

@@ -75,7 +75,8 @@ proc ::chimatch::op::bench {transistors} {
             lappend lines "print ${label}__$parameter"
         }
     }
-    lappend lines "let idd_ma = -i(vsupply)*1000" "print idd_ma" ".endc" ".end"
+    lappend lines "let idd_ma = -i(vsupply)*1000" "print idd_ma" \
+        "let v_in = v(in)" "print v_in" "let v_out = v(out)" "print v_out" ".endc" ".end"
     return [join $lines \n]
 }
 
@@ -108,13 +109,17 @@ proc ::chimatch::op::table {netlist cornername folder} {
         }
         lappend rows [join $row \t]
     }
-    if {![dict exists $figures idd_ma]} {
-        ::chimatch::fail "the .op run printed no supply current"
+    foreach name {idd_ma v_in v_out} {
+        if {![dict exists $figures $name]} {
+            ::chimatch::fail "the .op run printed no $name"
+        }
     }
     set tablefile [file join $folder op_$cornername.tsv]
     set handle [open $tablefile w]
     puts $handle [join $rows \n]
     puts $handle [format "supply current\t%.4g mA" [dict get $figures idd_ma]]
+    puts $handle [format "in\t%.4g V" [dict get $figures v_in]]
+    puts $handle [format "out\t%.4g V" [dict get $figures v_out]]
     close $handle
     return $tablefile
 }

@@ -6,8 +6,8 @@ chimatch sizes `chimatch_lna`, an inductorless, noise-cancelling wideband LNA fo
 
 | pin | direction | DC level (tt, 27 C) | use |
 |---|---|---|---|
-| in | input | about 0.8 V | 50 ohm RF input, AC coupled off chip |
-| out | output | about 0.75 V | 50 ohm RF output, AC coupled off chip |
+| in | input | 0.80 V | 50 ohm RF input, AC coupled off chip |
+| out | output | 0.73 V | 50 ohm RF output, AC coupled off chip |
 | vdd | supply | 1.8 V | |
 | vss | ground | 0 V | also the substrate |
 
