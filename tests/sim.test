@@ -14,13 +14,17 @@ test sim-corners-3 {a missing limits file fails} -body {
     chimatch::sim::corners [file join $cases no_such_limits.toml]
 } -returnCodes error -match glob -result {*limits file*is missing}
 
-test sim-corners-4 {a corner line that cannot be read fails} -body {
+test sim-corners-4 {a limits file that is not TOML fails} -body {
     chimatch::sim::corners [file join $cases limits_garbled.toml]
-} -returnCodes error -match glob -result {*cannot read corner line*}
+} -returnCodes error -match glob -result {*cannot read*limits_garbled.toml as TOML*}
 
 test sim-corners-5 {a corner without a temperature fails} -body {
     chimatch::sim::corners [file join $cases limits_no_temp.toml]
 } -returnCodes error -match glob -result {*has no temp}
+
+test sim-corners-5b {a corner whose temperature is not a number fails} -body {
+    chimatch::sim::corners [file join $cases limits_text_temp.toml]
+} -returnCodes error -match glob -result {*temp that is not a number}
 
 test sim-corners-6 {an unknown corner name fails} -body {
     chimatch::sim::corner tt_125 signoff/lna.limits.toml

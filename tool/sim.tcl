@@ -1,42 +1,34 @@
 namespace eval ::chimatch::sim {}
 
-# corners from the locked limits file
+# corners from the locked limits file, read by Python's TOML reader
 proc ::chimatch::sim::corners {{path ""}} {
     if {$path eq ""} {set path [file join $::chimatch::root signoff lna.limits.toml]}
     if {![file readable $path]} {
         ::chimatch::fail "limits file $path is missing"
     }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
-    lappend lines {[[end]]}
-    set corners [dict create]
-    set current ""
-    set inside 0
-    foreach line $lines {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[string index $line 0] eq "\["} {
-            if {$inside} {
-                foreach key {name process vdd temp} {
-                    if {![dict exists $current $key]} {
-                        ::chimatch::fail "a corner in $path has no $key"
-                    }
-                }
-                dict set corners [dict get $current name] $current
-            }
-            set inside [expr {$line eq {[[corner]]}}]
-            set current [dict create]
-            continue
-        }
-        if {!$inside} continue
-        if {![regexp {^(\w+)\s*=\s*(?:"([^"]*)"|([-+0-9.eE]+))$} $line -> key text number]} {
-            ::chimatch::fail "cannot read corner line '$line' in $path"
-        }
-        dict set current $key [expr {$text ne "" ? $text : $number}]
+    set python [::chimatch::require_tool python3]
+    set script {import json, sys, tomllib; print(json.dumps(tomllib.load(open(sys.argv[1], "rb"))))}
+    if {[catch {exec $python -c $script $path 2>@1} text]} {
+        ::chimatch::fail "cannot read $path as TOML: [lindex [split $text \n] end]"
     }
-    if {[dict size $corners] == 0} {
+    package require json
+    set data [::json::json2dict $text]
+    if {![dict exists $data corner] || [llength [dict get $data corner]] == 0} {
         ::chimatch::fail "no corner in $path"
+    }
+    set corners [dict create]
+    foreach corner [dict get $data corner] {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                ::chimatch::fail "a corner in $path has no $key"
+            }
+        }
+        foreach key {vdd temp} {
+            if {![string is double -strict [dict get $corner $key]]} {
+                ::chimatch::fail "corner [dict get $corner name] in $path has a $key that is not a number"
+            }
+        }
+        dict set corners [dict get $corner name] $corner
     }
     return $corners
 }
