@@ -4,12 +4,19 @@ endif
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES := design/sizes.tcl
+JOBS ?= $(shell nproc)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 LAYOUT_SOURCES := $(wildcard layout/*.tcl)
 
-.PHONY: all netlist layout extract op bench-time test signoff clean
+.PHONY: all tables netlist layout extract op bench-time test signoff clean
 
-all: netlist layout extract
+all: tables netlist layout extract
+
+tables: build/tables/done
+
+build/tables/done: tool/tables.tcl tool/lookup.tcl tool/sim.tcl design/devices.tcl signoff/lna.limits.toml
+	tclsh bin/chimatch tables --jobs $(JOBS)
+	touch $@
 
 netlist: build/netlist/chimatch_lna.spice
 

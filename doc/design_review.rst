@@ -56,8 +56,8 @@ Review of the plan
      - device tables without VSB mispredict gm2 by 15 to 19 %
      - medium
      - VSB of 0, 0.4 and 0.8 V, columns for gmb, Cgg, Cdb and Csb
-     - tcltest case on the VSB = 0.8 V row (step 2)
-     - open
+     - tables-vsb-1 (threshold shift and gmb/gm of the VSB = 0.8 V row against .op), tables-op-between (VSB 0.2 V between rows)
+     - fixed
    * - 8
      - the equation 22 split puts NF at 4.75 to 6.1 dB
      - medium
@@ -106,8 +106,8 @@ Simulations after the review
      - flicker noise of M3 and bias resistors behind small coupling capacitors raise NF at 0.1 and 0.2 GHz
      - medium
      - noise table with the flicker share, M3 and M5 in nfet_01v8_lvt at L = 0.35 um, 10 pF coupling capacitors with 100 kohm or more
-     - noise table case (step 2), bias-noise figure (step 7)
-     - open, the first cut uses nfet_01v8_lvt at 0.35 um and 10 pF
+     - noise table cases tables-noise-1 to tables-noise-3 (step 2), bias-noise figure (step 7)
+     - open, the noise table gives the flicker share and the first cut uses nfet_01v8_lvt at 0.35 um and 10 pF
    * - 14
      - M2's current set by R2 lets gm2 and S11 drift over corners
      - high

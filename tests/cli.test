@@ -23,16 +23,26 @@ test cli-1.4 {sizes of a missing file fails} -body {
 } -match glob -result {1 {chimatch: sizes file *no_such_sizes.tcl not found}}
 
 set number 0
-foreach command {tables size predict check} {
+foreach command {size predict check} {
     incr number
     test cli-2.$number "$command says it is not built yet" -body {
         run_chimatch $command
     } -result [list 1 "chimatch: $command is not built yet"]
 }
 
-test cli-2.5 {op with an unknown option fails} -body {
-    run_chimatch op --corners tt_27
-} -result {1 {chimatch: unknown option --corners}}
+test cli-2.5 {op with an unknown option is a bad call} -body {
+    lassign [run_chimatch op --corners tt_27] code output
+    list $code [string match {chimatch: unknown option --corners*usage: chimatch command*} $output]
+} -result {2 1}
+
+test cli-2.8 {tables with an option but no value is a bad call} -body {
+    lassign [run_chimatch tables --jobs] code output
+    list $code [string match {chimatch: options come in pairs*usage: chimatch command*} $output]
+} -result {2 1}
+
+test cli-2.9 {tables of a kit that is not on this machine is a failed run} -body {
+    run_chimatch tables --kit nokit
+} -result {1 {chimatch: kit 'nokit' is not supported, chimatch works with sky130A only}}
 
 test cli-2.6 {sim of a missing bench fails} -body {
     run_chimatch sim [file join $cases no_such_bench.sp] --netlist [file join $cases tiny_netlist.spice]

@@ -81,13 +81,17 @@ proc with_env {changes script} {
 # a PATH folder with the usual commands and the tools, less the ones named
 proc path_without {args} {
     set folder [scratch path-without-[join $args -]]
-    set commands {sh bash env awk grep sed mkdir rm cat cp ls tclsh
+    set commands {sh bash env awk grep sed mkdir rm cat cp ls tclsh python3
         ngspice magic xschem netgen}
     foreach command $commands {
         if {$command in $args} {
             continue
         }
         set path [chimatch::find_tool $command]
+        # a pyenv shim needs the rest of PATH, so link the interpreter itself
+        if {$command eq "python3" && $path ne {}} {
+            set path [exec $path -c {import sys; print(sys.executable)}]
+        }
         if {$path ne {}} {
             file link -symbolic [file join $folder $command] $path
         }

@@ -25,6 +25,8 @@ source [file join [file dirname [info script]] sizes.tcl]
 source [file join [file dirname [info script]] environment.tcl]
 source [file join [file dirname [info script]] sim.tcl]
 source [file join [file dirname [info script]] op.tcl]
+source [file join [file dirname [info script]] tables.tcl]
+source [file join [file dirname [info script]] lookup.tcl]
 source [file join [file dirname [info script]] cli.tcl]
 
 package provide chimatch 0.1

@@ -4,7 +4,8 @@ namespace eval ::chimatch::cli {
 commands:
   sizes ?file?        print the device sizes (default design/sizes.tcl)
   doctor ?-kit name?  check the tools, the kit and the sizes file
-  tables              not built yet
+  tables ?--jobs n? ?--corners names? ?--kit name?
+                      device and noise tables of every corner into build/tables/
   size                not built yet
   predict             not built yet
   check               not built yet
@@ -32,7 +33,10 @@ proc ::chimatch::main {arguments} {
             sim {
                 return [cli::sim {*}$rest]
             }
-            tables - size - predict - check {
+            tables {
+                return [cli::tables {*}$rest]
+            }
+            size - predict - check {
                 fail "$command is not built yet"
             }
             help - -help - --help {
@@ -48,6 +52,9 @@ proc ::chimatch::main {arguments} {
                 return 2
             }
         }
+    } trap {CHIMATCH USAGE} {message} {
+        puts stderr "chimatch: $message\n\n$usage"
+        return 2
     } trap CHIMATCH {message} {
         puts stderr "chimatch: $message"
         return 1
@@ -119,12 +126,12 @@ proc ::chimatch::cli::doctor {args} {
 proc ::chimatch::cli::options {arguments defaults} {
     set options $defaults
     if {[llength $arguments] % 2} {
-        ::chimatch::fail "options come in pairs: $arguments"
+        throw {CHIMATCH USAGE} "options come in pairs: $arguments"
     }
     foreach {key value} $arguments {
         set name [string trimleft $key -]
         if {![string match --* $key] || ![dict exists $defaults $name]} {
-            ::chimatch::fail "unknown option $key"
+            throw {CHIMATCH USAGE} "unknown option $key"
         }
         dict set options $name $value
     }
@@ -154,5 +161,18 @@ proc ::chimatch::cli::sim {bench args} {
     }
     puts [format "seconds = %.1f" [dict get $result seconds]]
     puts "devices = [::chimatch::sim::devices [dict get $options netlist]]"
+    return 0
+}
+
+proc ::chimatch::cli::tables {args} {
+    set kit $::chimatch::kit
+    if {[info exists ::env(PDK)] && $::env(PDK) ne {}} {
+        set kit $::env(PDK)
+    }
+    set options [options $args [dict create jobs 1 corners {} kit $kit]]
+    set seconds [::chimatch::tables::build -jobs [dict get $options jobs] \
+        -corners [split [dict get $options corners] ,] -kit [dict get $options kit]]
+    puts "tables written to [::chimatch::tables::folder]"
+    puts [format "seconds = %.1f" $seconds]
     return 0
 }

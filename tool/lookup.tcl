@@ -1,0 +1,242 @@
+namespace eval ::chimatch::lookup {
+    variable names {id gm gmb gds cgs cgd cgg cdb csb vth gmid ft d2id d3id}
+    variable loaded
+}
+
+# table as flavour -> length -> vsb -> vds -> {vgs values, column -> values}
+proc ::chimatch::lookup::from_rows {rows} {
+    variable names
+    set table [dict create]
+    foreach row $rows {
+        set values [lassign $row flavour length width vsb vds vgs]
+        if {[llength $values] != [llength $names]} {
+            ::chimatch::fail "a table row has [expr {[llength $values] + 6}] fields, not [expr {[llength $names] + 6}]: $row"
+        }
+        set key [list $flavour $length $vsb $vds]
+        dict lappend vgsof $key $vgs
+        foreach name $names value $values {
+            dict lappend columnof $key $name $value
+        }
+        dict set widths $flavour $width
+    }
+    if {![info exists vgsof]} {
+        ::chimatch::fail "the table has no rows"
+    }
+    # each sweep in rising VGS, whatever the order of the rows
+    dict for {key sweep} $vgsof {
+        lassign $key flavour length vsb vds
+        set order [lsort -real -indices $sweep]
+        set pairs [dict get $columnof $key]
+        set columns [dict create]
+        foreach name $names {
+            dict set columns $name {}
+        }
+        foreach {name value} $pairs {
+            dict lappend raw $name $value
+        }
+        foreach name $names {
+            set values [dict get $raw $name]
+            dict set columns $name [lmap position $order {lindex $values $position}]
+        }
+        unset raw
+        dict set table $flavour $length $vsb $vds [list [lmap position $order {lindex $sweep $position}] $columns]
+    }
+    dict set table {} width $widths
+    return $table
+}
+
+# the table of one corner, read once from build/tables
+proc ::chimatch::lookup::load {corner {folder {}}} {
+    variable loaded
+    if {$folder eq {}} {
+        set folder [::chimatch::tables::folder]
+    }
+    set path [file join $folder $corner.tsv]
+    if {[info exists loaded($path)]} {
+        return $loaded($path)
+    }
+    if {![file readable $path]} {
+        ::chimatch::fail "no device table for corner $corner ($path); run chimatch tables"
+    }
+    set lines [split [string trim [::chimatch::read_text $path]] \n]
+    set header [lindex $lines 1]
+    if {[string index [lindex $lines 0] 0] ne "#" || [split $header \t] ne [::chimatch::tables::dc_header]} {
+        ::chimatch::fail "$path does not start with the device table header"
+    }
+    set rows {}
+    set number 2
+    foreach line [lrange $lines 2 end] {
+        incr number
+        set row [split $line \t]
+        foreach field [lrange $row 1 end] {
+            if {$field ne "nan" && ![string is double -strict $field]} {
+                ::chimatch::fail "$path line $number: cannot read '$field'"
+            }
+        }
+        lappend rows $row
+    }
+    set loaded($path) [from_rows $rows]
+    return $loaded($path)
+}
+
+proc ::chimatch::lookup::width {table flavour} {
+    if {![dict exists $table {} width $flavour]} {
+        ::chimatch::fail "the table has no $flavour"
+    }
+    return [dict get $table {} width $flavour]
+}
+
+# neighbours of value on an axis and the weight of the upper one; never extrapolates
+proc ::chimatch::lookup::bracket {axis value what unit} {
+    if {![string is double -strict $value]} {
+        ::chimatch::fail "$what '$value' is not a number"
+    }
+    set sorted [lsort -real -unique $axis]
+    set low [lindex $sorted 0]
+    set high [lindex $sorted end]
+    set slack [expr {1e-9 * max(1.0, abs($high))}]
+    if {$value < $low - $slack || $value > $high + $slack} {
+        ::chimatch::fail "$what $value $unit is outside the table ($low to $high $unit)"
+    }
+    if {[llength $sorted] == 1} {
+        return [list $low $low 0.0]
+    }
+    for {set k 1} {$k < [llength $sorted]} {incr k} {
+        set upper [lindex $sorted $k]
+        if {$value <= $upper + $slack || $k == [llength $sorted] - 1} {
+            set lower [lindex $sorted [expr {$k - 1}]]
+            set weight [expr {($value - $lower) / ($upper - $lower)}]
+            return [list $lower $upper [expr {min(1.0, max(0.0, $weight))}]]
+        }
+    }
+}
+
+proc ::chimatch::lookup::mix {a b weight} {
+    if {$weight == 0.0} {return $a}
+    if {$weight == 1.0} {return $b}
+    if {$a eq "nan" || $b eq "nan"} {return nan}
+    return [expr {$a + ($b - $a) * $weight}]
+}
+
+# one column at a grid vsb, interpolated in vds and vgs
+proc ::chimatch::lookup::grid_value {bylength vsb vds vgs column} {
+    set byvsb [dict get $bylength $vsb]
+    lassign [bracket [dict keys $byvsb] $vds vds V] d0 d1 wd
+    set result {}
+    foreach drain [list $d0 $d1] weight [list [expr {1 - $wd}] $wd] {
+        if {$weight == 0.0} continue
+        lassign [dict get $byvsb $drain] grid columns
+        lassign [bracket $grid $vgs vgs V] g0 g1 wg
+        set values [dict get $columns $column]
+        set a [lindex $values [lsearch -real -sorted $grid $g0]]
+        set b [lindex $values [lsearch -real -sorted $grid $g1]]
+        set point [mix $a $b $wg]
+        if {$point eq "nan"} {return nan}
+        set result [expr {$result eq {} ? $weight * $point : $result + $weight * $point}]
+    }
+    return $result
+}
+
+# between two vsb rows each is read at the same overdrive, because the threshold
+# moves with the square root of vsb and a plain mix of currents is several percent off
+proc ::chimatch::lookup::length_value {bylength vsb vds vgs column} {
+    lassign [bracket [dict keys $bylength] $vsb vsb V] s0 s1 ws
+    if {$ws == 0.0} {return [grid_value $bylength $s0 $vds $vgs $column]}
+    if {$ws == 1.0} {return [grid_value $bylength $s1 $vds $vgs $column]}
+    # the threshold is mixed in sqrt(2 phi + vsb), with 2 phi near 0.8 V
+    set surface 0.8
+    set ws [expr {(sqrt($surface + $vsb) - sqrt($surface + $s0)) / (sqrt($surface + $s1) - sqrt($surface + $s0))}]
+    set vth0 [grid_value $bylength $s0 $vds $vgs vth]
+    set vth1 [grid_value $bylength $s1 $vds $vgs vth]
+    set vth [mix $vth0 $vth1 $ws]
+    set a [grid_value $bylength $s0 $vds [expr {$vgs + $vth0 - $vth}] $column]
+    set b [grid_value $bylength $s1 $vds [expr {$vgs + $vth1 - $vth}] $column]
+    return [mix $a $b $ws]
+}
+
+proc ::chimatch::lookup::check_column {table flavour column} {
+    variable names
+    if {$column ni $names} {
+        ::chimatch::fail "unknown column $column (columns: $names)"
+    }
+    if {![dict exists $table $flavour]} {
+        ::chimatch::fail "the table has no $flavour"
+    }
+}
+
+# lengths are mixed in 1/L, in which currents and capacitances are nearly linear
+proc ::chimatch::lookup::raw_value {table flavour length vsb vds vgs column} {
+    check_column $table $flavour $column
+    set bylength [dict get $table $flavour]
+    lassign [bracket [dict keys $bylength] $length "length of $flavour" um] l0 l1 wl
+    if {$wl == 0.0} {return [length_value [dict get $bylength $l0] $vsb $vds $vgs $column]}
+    if {$wl == 1.0} {return [length_value [dict get $bylength $l1] $vsb $vds $vgs $column]}
+    set weight [expr {(1.0 / $length - 1.0 / $l0) / (1.0 / $l1 - 1.0 / $l0)}]
+    set a [length_value [dict get $bylength $l0] $vsb $vds $vgs $column]
+    set b [length_value [dict get $bylength $l1] $vsb $vds $vgs $column]
+    return [mix $a $b $weight]
+}
+
+proc ::chimatch::lookup::value {table flavour length vsb vds vgs column} {
+    set result [raw_value $table $flavour $length $vsb $vds $vgs $column]
+    if {$result eq "nan"} {
+        ::chimatch::fail "$column of $flavour is not defined at vgs $vgs V, vds $vds V (an end of the sweep or no current)"
+    }
+    return $result
+}
+
+# one column along the VGS grid at a point of length, vsb and vds
+proc ::chimatch::lookup::sweep {table flavour length vsb vds column} {
+    check_column $table $flavour $column
+    set bylength [dict get $table $flavour]
+    set first [dict get $bylength [lindex [dict keys $bylength] 0]]
+    set byvsb [dict get $first [lindex [dict keys $first] 0]]
+    set grid [lindex [dict get $byvsb [lindex [dict keys $byvsb] 0]] 0]
+    set values [lmap vgs $grid {
+        if {[catch {raw_value $table $flavour $length $vsb $vds $vgs $column} result]} {
+            if {[string match "vgs *outside the table*" $result]} {string cat nan} else {
+                ::chimatch::fail $result
+            }
+        } else {
+            set result
+        }
+    }]
+    return [list $grid $values]
+}
+
+# VGS at a gm/ID on the branch above weak inversion, where gm/ID falls as VGS rises
+proc ::chimatch::lookup::vgs_for_gmid {table flavour length vsb vds gmid} {
+    if {![string is double -strict $gmid] || $gmid <= 0} {
+        ::chimatch::fail "gm/ID '$gmid' is not a positive number"
+    }
+    lassign [sweep $table $flavour $length $vsb $vds gmid] grid values
+    set count [llength $grid]
+    set highest [lindex $values end]
+    if {$highest eq "nan" || $gmid < $highest} {
+        ::chimatch::fail "gm/ID $gmid of $flavour is below the least in the table ($highest at vgs [lindex $grid end] V)"
+    }
+    set peak $highest
+    for {set k [expr {$count - 2}]} {$k >= 0} {incr k -1} {
+        set lower [lindex $values $k]
+        set upper [lindex $values [expr {$k + 1}]]
+        if {$lower eq "nan" || $lower < $upper} break
+        set peak $lower
+        if {$lower >= $gmid} {
+            set v0 [lindex $grid $k]
+            set v1 [lindex $grid [expr {$k + 1}]]
+            return [expr {$v1 - ($v1 - $v0) * ($gmid - $upper) / ($lower - $upper)}]
+        }
+    }
+    ::chimatch::fail "gm/ID $gmid of $flavour is above the greatest in the table ($peak)"
+}
+
+proc ::chimatch::lookup::at_gmid {table flavour length vsb vds gmid column} {
+    set vgs [vgs_for_gmid $table $flavour $length $vsb $vds $gmid]
+    return [value $table $flavour $length $vsb $vds $vgs $column]
+}
+
+# drain current per um of width at a gm/ID
+proc ::chimatch::lookup::density {table flavour length vsb vds gmid} {
+    set id [at_gmid $table $flavour $length $vsb $vds $gmid id]
+    return [expr {$id / [width $table $flavour]}]
+}

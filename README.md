@@ -38,7 +38,7 @@ On a fresh machine, from the project root:
     bash .ci/run      # installs what is missing, tests, builds, signs off, prints signoff/pending
     make test         # the tests alone; the last line reads "N passed, N failed"
 
-`make` builds the schematic netlist, the layout and the extracted netlist into build/. `make op` writes the operating point at tt and 27 C into build/op/. `make signoff` runs `signoff run signoff/lna.toml`.
+`make` builds the device tables, the schematic netlist, the layout and the extracted netlist into build/. `make op` writes the operating point at tt and 27 C into build/op/. `make signoff` runs `signoff run signoff/lna.toml`.
 
 ## Tools
 
