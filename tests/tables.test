@@ -225,20 +225,20 @@ test tables-noise-3 {the total density at 1 GHz agrees with a loaded single-devi
 
 # broken runs
 test tables-raw-1 {a garbled value line fails} -body {
-    chimatch::tables::read_raw [file join $cases raw_garbled.raw]
+    chimatch::tables::read_raw [file join $cases raw_garbled.txt]
 } -returnCodes error -match glob -result {*cannot read value line*2.5O0000e-02*}
 
 test tables-raw-2 {an empty ngspice output fails} -body {
-    chimatch::tables::read_raw [file join $cases raw_empty.raw]
-} -returnCodes error -match glob -result {*raw_empty.raw is empty}
+    chimatch::tables::read_raw [file join $cases raw_empty.txt]
+} -returnCodes error -match glob -result {*raw_empty.txt is empty}
 
 test tables-raw-3 {an output cut off before its last point fails} -body {
-    chimatch::tables::read_raw [file join $cases raw_short.raw]
+    chimatch::tables::read_raw [file join $cases raw_short.txt]
 } -returnCodes error -match glob -result {*ends after 1 of 3 points}
 
 test tables-raw-4 {a missing ngspice output fails} -body {
-    chimatch::tables::read_raw [file join $cases no_such_output.raw]
-} -returnCodes error -match glob -result {*no_such_output.raw is missing}
+    chimatch::tables::read_raw [file join $cases no_such_output.txt]
+} -returnCodes error -match glob -result {*no_such_output.txt is missing}
 
 test tables-run-1 {a missing ngspice binary fails with its name} -body {
     with_env [list PATH [path_without ngspice]] {
