@@ -6,6 +6,21 @@ set limit 300
 set passed 0
 set failed 0
 set files [lsort [glob -nocomplain -directory $here *.test]]
+
+# a failing case that is kept stands in signoff/pending as miss:test:NAME
+set listed {}
+set pending [file join [file dirname $here] signoff pending]
+if {[file readable $pending]} {
+    set handle [open $pending]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^miss:test:(\S+)} $line -> test]} {
+            lappend listed $test
+        }
+    }
+    close $handle
+}
+set missed {}
+set seen {}
 if {[llength $files] == 0} {
     puts "no test files in tests/"
     incr failed
@@ -15,10 +30,10 @@ foreach file $files {
     set name [file tail $file]
     puts "== $name"
     set status [catch {
-        exec timeout $limit [info nameofexecutable] $file 2>@1
+        exec timeout $limit [info nameofexecutable] $file -verbose {body pass error} 2>@1
     } output options]
     regsub {\n?child process exited abnormally$} $output {} output
-    puts $output
+    puts [join [lsearch -all -inline -not -regexp [split $output \n] {^\+\+\+\+ \S+ PASSED$}] \n]
 
     set pattern {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)}
     if {![regexp $pattern $output -> total pass skip fail]} {
@@ -28,6 +43,15 @@ foreach file $files {
     }
     incr passed $pass
     incr failed $fail
+    foreach {-> test} [regexp -all -inline -line {^==== (\S+) FAILED$} $output] {
+        if {$test in $listed} {
+            lappend missed $test
+            incr failed -1
+        }
+    }
+    foreach {-> test} [regexp -all -inline -line {^\+\+\+\+ (\S+) PASSED$} $output] {
+        lappend seen $test
+    }
 
     # no test of this project may be skipped
     if {$skip > 0} {
@@ -38,6 +62,21 @@ foreach file $files {
         puts "$name: ended abnormally ([lindex [dict get $options -errorcode] end])"
         incr failed
     }
+}
+
+# a listed miss that passes, or names no test, is a stale row
+foreach test $listed {
+    if {$test in $missed} continue
+    if {$test in $seen} {
+        puts "miss:test:$test passes now: drop its row from signoff/pending"
+        incr passed -1
+    } else {
+        puts "miss:test:$test names no test that ran"
+    }
+    incr failed
+}
+if {[llength $missed]} {
+    puts "listed misses, not counted: [join $missed {, }]"
 }
 
 puts "$passed passed, $failed failed"

@@ -1,5 +1,6 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
+configure {*}$::argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]

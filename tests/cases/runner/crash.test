@@ -1,0 +1,1 @@
+error "this test file stops before its summary"
