@@ -38,8 +38,8 @@ Review of the plan
      - the NF budget left out the residual of uncancelled noise at 1.2 GHz
      - medium
      - residual term in the noise factor, CS/CG ratio held within 15 % and 15 degrees
-     - cancellation case (step 3), noise bench at ss_80 (step 7)
-     - open
+     - the residual term of ``chimatch::noisefactor`` and tests/cancellation.test, which prints the CS/CG ratio in magnitude and phase at 0.2, 0.6 and 1.2 GHz (step 3); noise bench at ss_80 (step 7)
+     - open, the residual is carried and the first cut misses the 15 % bound
    * - 5
      - halving M3 and M4 moves NF by a few tenths of a dB only
      - medium
@@ -106,7 +106,7 @@ Simulations after the review
      - flicker noise of M3 and bias resistors behind small coupling capacitors raise NF at 0.1 and 0.2 GHz
      - medium
      - noise table with the flicker share, M3 and M5 in nfet_01v8_lvt at L = 0.35 um, 10 pF coupling capacitors with 100 kohm or more
-     - noise table cases tables-noise-1 to tables-noise-3 (step 2), bias-noise figure (step 7)
+     - noise table cases tables-noise-1 to tables-noise-3 (step 2), the flicker and bias-resistor terms of ``chimatch::noisefactor`` with tests/noisefactor.test (step 3), bias-noise figure (step 7)
      - open, the noise table gives the flicker share and the first cut uses nfet_01v8_lvt at 0.35 um and 10 pF
    * - 14
      - M2's current set by R2 lets gm2 and S11 drift over corners
@@ -128,20 +128,20 @@ Review of the first work orders
      - state
    * - matching_sign_flip with the whole test suite as its command is refused
      - the fault runs only the matching test file, with the failure line as `says`
-     - fault entry matching_sign_flip (step 3)
-     - open
+     - fault entry matching_sign_flip, command ``tclsh tests/match.test``
+     - fixed
    * - a third derivative taken from three points checks the second derivative at best
      - central difference over five separate .op runs
-     - table derivative case (step 2)
-     - open
+     - tables-derivative-1
+     - fixed
    * - a follower gain of 0.5 in place of 0.41 to 0.45 cancels out of the CS/CG ratio
      - each path's gain, the match, the d3 operating point and the split get their own ngspice cases
      - equation cases (steps 3 and 4)
      - open
    * - the match equation cited to the wrong section, and the paper's misprint of R7 for R5
      - Zin is section 2.2 (equation 4), the low-frequency form section 2.3, R5 used in place of R7
-     - equation cases (step 3)
-     - open
+     - the input match section of the sizing manual and tests/match.test; the active inductor's equations (step 4)
+     - fixed for the match
    * - coverage claimed before the covering case exists
      - coverage is marked by the step that builds the case
      - this table

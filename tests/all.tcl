@@ -58,7 +58,7 @@ foreach file $files {
         puts "$name: $skip skipped, counted as failed"
         incr failed $skip
     }
-    if {$status != 0} {
+    if {$status != 0 && $fail == 0} {
         puts "$name: ended abnormally ([lindex [dict get $options -errorcode] end])"
         incr failed
     }

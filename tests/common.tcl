@@ -2,6 +2,16 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 configure {*}$::argv
 
+# a test file exits with 1 when a case failed, so that it can serve alone as a check
+rename cleanupTests {}
+proc cleanupTests {} {
+    set failed $::tcltest::numTests(Failed)
+    ::tcltest::cleanupTests
+    if {$failed > 0} {
+        exit 1
+    }
+}
+
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 lappend auto_path [file join $root tool]

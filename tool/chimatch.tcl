@@ -27,6 +27,9 @@ source [file join [file dirname [info script]] sim.tcl]
 source [file join [file dirname [info script]] op.tcl]
 source [file join [file dirname [info script]] tables.tcl]
 source [file join [file dirname [info script]] lookup.tcl]
+source [file join [file dirname [info script]] match.tcl]
+source [file join [file dirname [info script]] paths.tcl]
+source [file join [file dirname [info script]] noisefactor.tcl]
 source [file join [file dirname [info script]] cli.tcl]
 
 package provide chimatch 0.1

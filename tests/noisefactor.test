@@ -1,0 +1,260 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+proc near {value expected} {
+    return [expr {abs($value - $expected) <= 1e-9 * max(1e-30, abs($expected))}]
+}
+
+set boltzmann 1.380649e-23
+set pi [expr {acos(-1)}]
+
+# matched (gin Rs = 1), paths equal, source and circuit at 290 K
+set matched {rs 50 gin 0.02 delta {0 0} temperature 290}
+# CG stage with a transconductance of 16 mS: 5 mS * (1 + 2) + 1 mS
+set stage {gm1 2e-3 r1 1000 gds1 0 gm2 5e-3 gmb2 1e-3 gds2 0}
+
+# CS pair
+
+test noisefactor-pair-1 {matched and cancelled: gamma-weighted gm over (gm3 + gm4)^2 Rs} -body {
+    set term [chimatch::noisefactor::cs_pair gamma3 1.0 gm3 0.015 gamma4 1.2 gm4 0.013 {*}$matched]
+    near $term [expr {(0.015 + 1.2 * 0.013) / (0.028 ** 2 * 50)}]
+} -result 1
+
+test noisefactor-pair-2 {mismatch, input conductance and temperature} -body {
+    set term [chimatch::noisefactor::cs_pair gamma3 1.0 gm3 0.015 gamma4 1.0 gm4 0.013 \
+        rs 50 gin 0.01 delta {0.1 0.2} temperature 300]
+    near $term [expr {1.5 ** 2 / 4 * (1.1 ** 2 + 0.2 ** 2) * 300 / 290.0 / (0.028 * 50)}]
+} -result 1
+
+test noisefactor-pair-3 {a pair without transconductance fails} -body {
+    chimatch::noisefactor::cs_pair gamma3 1.0 gm3 0 gamma4 1.0 gm4 0 {*}$matched
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*gm3 + gm4 must be greater than zero*}
+
+test noisefactor-pair-4 {one device of the pair is enough} -body {
+    set term [chimatch::noisefactor::cs_pair gamma3 1.0 gm3 0 gamma4 1.0 gm4 1e-3 {*}$matched]
+    near $term [expr {1.0 / (1e-3 * 50)}]
+} -result 1
+
+test noisefactor-pair-5 {a negative gamma fails} -body {
+    chimatch::noisefactor::cs_pair gamma3 -0.1 gm3 0.015 gamma4 1.0 gm4 0.013 {*}$matched
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*gamma3 must not be negative*}
+
+test noisefactor-pair-6 {an Rs of zero fails} -body {
+    chimatch::noisefactor::cs_pair gamma3 1.0 gm3 0.015 gamma4 1.0 gm4 0.013 {*}[dict replace $matched rs 0]
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*rs must be greater than zero*}
+
+test noisefactor-pair-7 {a missing gamma fails} -body {
+    chimatch::noisefactor::cs_pair gamma3 1.0 gm3 0.015 gm4 0.013 {*}$matched
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*argument gamma4 is missing*}
+
+test noisefactor-pair-8 {a text mismatch fails} -body {
+    chimatch::noisefactor::cs_pair gamma3 1.0 gm3 0.015 gamma4 1.0 gm4 0.013 {*}[dict replace $matched delta small]
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*delta must be a complex number*}
+
+# R3
+
+test noisefactor-r3-1 {matched and cancelled: 1/(R3 G^2 Rs)} -body {
+    set term [chimatch::noisefactor::r3 r3 400 {*}$stage {*}$matched]
+    near $term [expr {1.0 / (400 * 0.016 ** 2 * 50)}]
+} -result 1
+
+test noisefactor-r3-2 {the CG share of the signal scales it} -body {
+    set term [chimatch::noisefactor::r3 r3 400 {*}$stage {*}[dict replace $matched delta {0.2 0}]]
+    near $term [expr {0.8 ** 2 / (400 * 0.016 ** 2 * 50)}]
+} -result 1
+
+test noisefactor-r3-3 {a CG stage without transconductance fails} -body {
+    chimatch::noisefactor::r3 r3 400 {*}[dict replace $stage gm2 0 gmb2 0] {*}$matched
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*no transconductance*}
+
+test noisefactor-r3-4 {an R3 of zero fails} -body {
+    chimatch::noisefactor::r3 r3 0 {*}$stage {*}$matched
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*r3 must be greater than zero*}
+
+# active inductor
+
+test noisefactor-inductor-1 {current density at d3 over 4kT0 Rs (gm3 + gm4)^2} -body {
+    set term [chimatch::noisefactor::active_inductor density 1e-22 gm3 0.015 gm4 0.013 \
+        rs 50 gin 0.02 delta {0 0}]
+    near $term [expr {1e-22 / (4 * $boltzmann * 290 * 50 * 0.028 ** 2)}]
+} -result 1
+
+test noisefactor-inductor-2 {a negative density fails} -body {
+    chimatch::noisefactor::active_inductor density -1e-24 gm3 0.015 gm4 0.013 rs 50 gin 0.02 delta {0 0}
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*density must not be negative*}
+
+test noisefactor-inductor-3 {a density of zero gives zero} -body {
+    chimatch::noisefactor::active_inductor density 0 gm3 0.015 gm4 0.013 rs 50 gin 0.02 delta {0 0}
+} -result 0.0
+
+# output stage
+
+test noisefactor-output-1 {M5, M6 and the load referred through the CG path} -body {
+    set term [chimatch::noisefactor::output_stage f 0 gamma5 1 gm5 0.02 gamma6 1 gm6 0.02 rl 50 \
+        r3 400 cd2 0 {*}$stage {*}$matched]
+    near $term [expr {0.06 * (1 / 400.0) ** 2 / (0.016 ** 2 * 0.02 ** 2 * 50)}]
+} -result 1
+
+test noisefactor-output-2 {the d2 capacitance raises it at high frequency} -body {
+    set term [chimatch::noisefactor::output_stage f 1e9 gamma5 1 gm5 0.02 gamma6 1 gm6 0.02 rl 50 \
+        r3 400 cd2 1e-13 {*}$stage {*}$matched]
+    set d2 [expr {(1 / 400.0) ** 2 + (2 * $pi * 1e9 * 1e-13) ** 2}]
+    near $term [expr {0.06 * $d2 / (0.016 ** 2 * 0.02 ** 2 * 50)}]
+} -result 1
+
+test noisefactor-output-3 {a gm6 of zero fails} -body {
+    chimatch::noisefactor::output_stage f 0 gamma5 1 gm5 0.02 gamma6 1 gm6 0 rl 50 \
+        r3 400 cd2 0 {*}$stage {*}$matched
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*gm6 must be greater than zero*}
+
+test noisefactor-output-4 {a missing load fails} -body {
+    chimatch::noisefactor::output_stage f 0 gamma5 1 gm5 0.02 gamma6 1 gm6 0.02 \
+        r3 400 cd2 0 {*}$stage {*}$matched
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*argument rl is missing*}
+
+# flicker
+
+test noisefactor-flicker-1 {the share falls as 1/f from where it was read} -body {
+    near [chimatch::noisefactor::flicker channel 0.9 ratio 0.05 at 2e8 f 6e8] 0.015
+} -result 1
+
+test noisefactor-flicker-2 {a frequency of zero fails} -body {
+    chimatch::noisefactor::flicker channel 0.9 ratio 0.05 at 2e8 f 0
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*f must be greater than zero*}
+
+test noisefactor-flicker-3 {a small frequency is taken} -body {
+    near [chimatch::noisefactor::flicker channel 0.9 ratio 0.05 at 2e8 f 1e-3] [expr {0.045 * 2e8 / 1e-3}]
+} -result 1
+
+test noisefactor-flicker-4 {a negative ratio fails} -body {
+    chimatch::noisefactor::flicker channel 0.9 ratio -0.01 at 2e8 f 6e8
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*ratio must not be negative*}
+
+# bias resistor
+
+test noisefactor-bias-1 {bias resistor behind a coupling capacitor} -body {
+    set term [chimatch::noisefactor::bias_resistor f 1e8 r 1e5 c 1e-11 cgate 0 gm 0.015 \
+        gm3 0.015 gm4 0.013 {*}$matched]
+    set x [expr {1 / (2 * $pi * 1e8 * 1e-11)}]
+    set norm [expr {25.0 ** 2 + $x ** 2}]
+    set divider [expr {(1 + 1e5 * 25 / $norm) ** 2 + (1e5 * $x / $norm) ** 2}]
+    near $term [expr {1e5 / 50.0 * (0.015 / 0.028) ** 2 / $divider}]
+} -result 1
+
+test noisefactor-bias-2 {far above the RC corner it tends to k^2/(w^2 C^2 R Rs)} -body {
+    set term [chimatch::noisefactor::bias_resistor f 1e8 r 1e9 c 1e-12 cgate 0 gm 1 \
+        gm3 1 gm4 0 {*}$matched]
+    set limit [expr {1 / ((2 * $pi * 1e8 * 1e-12) ** 2 * 1e9 * 50)}]
+    expr {abs($term / $limit - 1) < 1e-3}
+} -result 1
+
+test noisefactor-bias-3 {the gate capacitance shunts the noise} -body {
+    set term [chimatch::noisefactor::bias_resistor f 1e8 r 1e5 c 1e-11 cgate 1e-12 gm 0.015 \
+        gm3 0.015 gm4 0.013 {*}$matched]
+    set w [expr {2 * $pi * 1e8}]
+    set x [expr {1 / ($w * 1e-11)}]
+    set norm [expr {25.0 ** 2 + $x ** 2}]
+    set divider [expr {(1 + 1e5 * 25 / $norm) ** 2 + (1e5 * ($x / $norm + $w * 1e-12)) ** 2}]
+    near $term [expr {1e5 / 50.0 * (0.015 / 0.028) ** 2 / $divider}]
+} -result 1
+
+test noisefactor-bias-4 {a frequency of zero fails} -body {
+    chimatch::noisefactor::bias_resistor f 0 r 1e5 c 1e-11 cgate 0 gm 0.015 gm3 0.015 gm4 0.013 {*}$matched
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*f must be greater than zero*}
+
+test noisefactor-bias-5 {a coupling capacitor of zero fails} -body {
+    chimatch::noisefactor::bias_resistor f 1e8 r 1e5 c 0 cgate 0 gm 0.015 gm3 0.015 gm4 0.013 {*}$matched
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*c must be greater than zero*}
+
+test noisefactor-bias-6 {a negative resistor fails} -body {
+    chimatch::noisefactor::bias_resistor f 1e8 r -1 c 1e-11 cgate 0 gm 0.015 gm3 0.015 gm4 0.013 {*}$matched
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*r must be greater than zero*}
+
+# current sink at the input
+
+test noisefactor-sink-1 {degenerated sink} -body {
+    set term [chimatch::noisefactor::input_sink gamma12 1 gm12 6e-3 gmb12 1e-3 r12 240 rs 50 temperature 290]
+    near $term [expr {(6e-3 + 7e-3 ** 2 * 240) / (1 + 7e-3 * 240) ** 2 * 50}]
+} -result 1
+
+test noisefactor-sink-2 {without degeneration the channel noise alone} -body {
+    set term [chimatch::noisefactor::input_sink gamma12 1 gm12 6e-3 gmb12 1e-3 r12 0 rs 50 temperature 290]
+    near $term [expr {6e-3 * 50}]
+} -result 1
+
+test noisefactor-sink-3 {a negative R12 fails} -body {
+    chimatch::noisefactor::input_sink gamma12 1 gm12 6e-3 gmb12 1e-3 r12 -1 rs 50 temperature 290
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*r12 must not be negative*}
+
+# uncancelled and residual
+
+test noisefactor-unc-1 {M2, M1 and R1 with nothing cancelling them} -body {
+    set term [chimatch::noisefactor::uncancelled gamma1 1 gm1 2e-3 r1 1000 gds1 0 gamma2 1 gm2 5e-3 \
+        rs 50 temperature 290]
+    near $term [expr {50 * (5e-3 + (2e-3 + 1e-3) * (5e-3 * 1000) ** 2)}]
+} -result 1
+
+test noisefactor-unc-2 {M1's output conductance lowers the gate noise} -body {
+    set term [chimatch::noisefactor::uncancelled gamma1 1 gm1 2e-3 r1 1000 gds1 1e-3 gamma2 1 gm2 5e-3 \
+        rs 50 temperature 290]
+    near $term [expr {50 * (5e-3 + (2e-3 + 1e-3) * (5e-3 * 500) ** 2)}]
+} -result 1
+
+test noisefactor-unc-3 {an R1 of zero fails} -body {
+    chimatch::noisefactor::uncancelled gamma1 1 gm1 2e-3 r1 0 gds1 0 gamma2 1 gm2 5e-3 rs 50 temperature 290
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*r1 must be greater than zero*}
+
+test noisefactor-unc-4 {a temperature of zero fails} -body {
+    chimatch::noisefactor::uncancelled gamma1 1 gm1 2e-3 r1 1000 gds1 0 gamma2 1 gm2 5e-3 rs 50 temperature 0
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*temperature must be greater than zero*}
+
+test noisefactor-residual-1 {|delta|^2 of the uncancelled factor} -body {
+    near [chimatch::noisefactor::residual uncancelled 4 delta {0.3 0.4}] 1.0
+} -result 1
+
+test noisefactor-residual-2 {a negative uncancelled factor fails} -body {
+    chimatch::noisefactor::residual uncancelled -1 delta {0.3 0.4}
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*uncancelled must not be negative*}
+
+# sum and figure
+
+test noisefactor-factor-1 {one plus the terms} -body {
+    near [chimatch::noisefactor::factor 0.5 0.25] 1.75
+} -result 1
+
+test noisefactor-factor-2 {a term of zero is taken} -body {
+    near [chimatch::noisefactor::factor 0 0.5] 1.5
+} -result 1
+
+test noisefactor-factor-3 {a negative term fails} -body {
+    chimatch::noisefactor::factor 0.5 -1e-12
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*is negative*}
+
+test noisefactor-factor-4 {a text term fails} -body {
+    chimatch::noisefactor::factor 0.5 lots
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*is not a number*}
+
+test noisefactor-factor-5 {no term fails} -body {
+    chimatch::noisefactor::factor
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*no noise term*}
+
+test noisefactor-figure-1 {10 log10 of the factor} -body {
+    near [chimatch::noisefactor::figure factor 2] [expr {10 * log10(2)}]
+} -result 1
+
+test noisefactor-figure-2 {a factor of 1 is 0 dB} -body {
+    chimatch::noisefactor::figure factor 1
+} -result 0.0
+
+test noisefactor-figure-3 {a factor below 1 fails} -body {
+    chimatch::noisefactor::figure factor 0.999
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*below 1*}
+
+test noisefactor-figure-4 {an infinite factor fails} -body {
+    chimatch::noisefactor::figure factor Inf
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*factor must be a number*}
+
+test noisefactor-figure-5 {a missing factor fails} -body {
+    chimatch::noisefactor::figure
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*argument factor is missing*}
+
+cleanupTests
