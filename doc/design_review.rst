@@ -50,8 +50,8 @@ Review of the plan
      - the DC current of M9 flows out of d3, so I3 = I4 - I9 and M5 comes out low
      - medium
      - DC solution of d3 includes the active inductor port, .op prints I3, I4, I9 and I5
-     - `chimatch check` against .op (step 5), dc bench (step 7); `make op` prints every drain current since step 1
-     - open
+     - tests/dcpoint.test (the d3 solution with the port against .op at tt_27 and ss_80, step 4); `chimatch check` against .op (step 5), dc bench (step 7)
+     - open, the d3 case passes and the rest stays with the sizing step
    * - 7
      - device tables without VSB mispredict gm2 by 15 to 19 %
      - medium
@@ -62,7 +62,7 @@ Review of the plan
      - the equation 22 split puts NF at 4.75 to 6.1 dB
      - medium
      - equation 18 is a hard constraint, equation 22 is reported only, CG share below 0.8 refused
-     - tcltest case just past the bound (step 5)
+     - ``chimatch::split::optimal`` reports the split (step 4); the refusal below a CG share of 0.8 and its case just past the bound come with the sizing step (step 5)
      - open
    * - 9
      - extracted two-tone runs with a many-unit decoupling array take 36 minutes of CI
@@ -136,12 +136,12 @@ Review of the first work orders
      - fixed
    * - a follower gain of 0.5 in place of 0.41 to 0.45 cancels out of the CS/CG ratio
      - each path's gain, the match, the d3 operating point and the split get their own ngspice cases
-     - equation cases (steps 3 and 4)
-     - open
+     - tests/cancellation.test (each path's gain), tests/match.test, tests/dcpoint.test, tests/split.test
+     - fixed
    * - the match equation cited to the wrong section, and the paper's misprint of R7 for R5
      - Zin is section 2.2 (equation 4), the low-frequency form section 2.3, R5 used in place of R7
-     - the input match section of the sizing manual and tests/match.test; the active inductor's equations (step 4)
-     - fixed for the match
+     - the input match and active inductor sections of the sizing manual, tests/match.test and tests/inductor.test
+     - fixed
    * - coverage claimed before the covering case exists
      - coverage is marked by the step that builds the case
      - this table

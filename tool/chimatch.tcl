@@ -11,6 +11,40 @@ proc ::chimatch::fail {message} {
     throw CHIMATCH $message
 }
 
+# name value pairs of an equation, each checked against its bound: any, nonnegative or
+# positive; a procedure that checks its arguments in parts passes strict 0
+proc ::chimatch::arguments {procedure pairs bounds {strict 1}} {
+    if {[llength $pairs] % 2 != 0} {
+        ::chimatch::fail "$procedure: arguments must come as name value pairs"
+    }
+    set values [dict create]
+    foreach {name bound} $bounds {
+        if {![dict exists $pairs $name]} {
+            ::chimatch::fail "$procedure: $name is missing"
+        }
+        set given [dict get $pairs $name]
+        if {![string is double -strict $given]} {
+            ::chimatch::fail "$procedure: $name is not a number ($given)"
+        }
+        if {[catch {expr {double($given)}} value] || abs($value) == Inf} {
+            ::chimatch::fail "$procedure: $name is not a finite number ($given)"
+        }
+        if {$bound eq "nonnegative" && $value < 0} {
+            ::chimatch::fail "$procedure: $name must not be negative ($given)"
+        }
+        if {$bound eq "positive" && $value <= 0} {
+            ::chimatch::fail "$procedure: $name must be positive ($given)"
+        }
+        dict set values $name $value
+    }
+    foreach name [dict keys $pairs] {
+        if {$strict && ![dict exists $values $name]} {
+            ::chimatch::fail "$procedure: unknown argument $name"
+        }
+    }
+    return $values
+}
+
 proc ::chimatch::read_text {path} {
     if {![file readable $path]} {
         fail "$path is missing"
@@ -30,6 +64,9 @@ source [file join [file dirname [info script]] lookup.tcl]
 source [file join [file dirname [info script]] match.tcl]
 source [file join [file dirname [info script]] paths.tcl]
 source [file join [file dirname [info script]] noisefactor.tcl]
+source [file join [file dirname [info script]] inductor.tcl]
+source [file join [file dirname [info script]] dcpoint.tcl]
+source [file join [file dirname [info script]] split.tcl]
 source [file join [file dirname [info script]] cli.tcl]
 
 package provide chimatch 0.1

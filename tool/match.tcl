@@ -4,42 +4,14 @@ namespace eval ::chimatch::match {
     namespace path ::math::complexnumbers
 }
 
-# name value pairs, each checked against its bound: any, nonnegative or positive
-proc ::chimatch::match::arguments {procedure pairs bounds} {
-    if {[llength $pairs] % 2 != 0} {
-        ::chimatch::fail "$procedure: arguments must come as name value pairs"
-    }
-    set values [dict create]
-    foreach {name bound} $bounds {
-        if {![dict exists $pairs $name]} {
-            ::chimatch::fail "$procedure: $name is missing"
-        }
-        set given [dict get $pairs $name]
-        if {![string is double -strict $given]} {
-            ::chimatch::fail "$procedure: $name is not a number ($given)"
-        }
-        if {[catch {expr {double($given)}} value] || abs($value) == Inf} {
-            ::chimatch::fail "$procedure: $name is not a finite number ($given)"
-        }
-        if {$bound eq "nonnegative" && $value < 0} {
-            ::chimatch::fail "$procedure: $name must not be negative ($given)"
-        }
-        if {$bound eq "positive" && $value <= 0} {
-            ::chimatch::fail "$procedure: $name must be positive ($given)"
-        }
-        dict set values $name $value
-    }
-    return $values
-}
-
 proc ::chimatch::match::series {first second} {
     return [expr {$first * $second / ($first + $second)}]
 }
 
 # low-frequency match of the gm-boosted common-gate stage
 proc ::chimatch::match::input_conductance {args} {
-    set values [arguments input_conductance $args {
-        gm1 nonnegative r1 nonnegative gm2 nonnegative gmb2 nonnegative}]
+    set values [::chimatch::arguments input_conductance $args {
+        gm1 nonnegative r1 nonnegative gm2 nonnegative gmb2 nonnegative} 0]
     dict with values {}
     return [expr {$gm2 * (1 + $gm1 * $r1) + $gmb2}]
 }
@@ -54,8 +26,8 @@ proc ::chimatch::match::matched_resistance {args} {
 
 # body_ratio is gmb2/gm2
 proc ::chimatch::match::matching_gm2 {args} {
-    set values [arguments matching_gm2 $args {
-        rs positive gm1 nonnegative r1 nonnegative body_ratio nonnegative}]
+    set values [::chimatch::arguments matching_gm2 $args {
+        rs positive gm1 nonnegative r1 nonnegative body_ratio nonnegative} 0]
     dict with values {}
     return [expr {1.0 / ($rs * (1 + $gm1 * $r1 + $body_ratio))}]
 }
@@ -64,11 +36,11 @@ proc ::chimatch::match::matching_gm2 {args} {
 # R7, R4 and R8 are left out, because behind 10 pF they draw a negligible share
 # of the input current
 proc ::chimatch::match::input_capacitance {args} {
-    set values [arguments input_capacitance $args {
+    set values [::chimatch::arguments input_capacitance $args {
         gm1 nonnegative r1 nonnegative c1 positive cgs1 nonnegative cgd1 nonnegative
         c3 positive cgs3 nonnegative cgd3 nonnegative
         c4 positive cgs4 nonnegative cgd4 nonnegative cs_gain nonnegative
-        csb2 nonnegative cd12 nonnegative}]
+        csb2 nonnegative cd12 nonnegative} 0]
     dict with values {}
     set gate1 [expr {$cgs1 + (1 + $gm1 * $r1) * $cgd1}]
     set gate3 [expr {$cgs3 + (1 + $cs_gain) * $cgd3}]
@@ -78,12 +50,12 @@ proc ::chimatch::match::input_capacitance {args} {
 
 # input impedance as a complex number {re im}
 proc ::chimatch::match::input_impedance {args} {
-    set values [arguments input_impedance $args {
+    set values [::chimatch::arguments input_impedance $args {
         frequency nonnegative
         gm1 nonnegative gds1 nonnegative r1 positive c1 positive cgs1 nonnegative cgd1 nonnegative
         gm2 nonnegative gmb2 nonnegative gds2 nonnegative cgs2 nonnegative cgd2 nonnegative
         cg2 nonnegative r3 positive cd2 nonnegative
-        gm12 nonnegative gmb12 nonnegative gds12 nonnegative r12 nonnegative}]
+        gm12 nonnegative gmb12 nonnegative gds12 nonnegative r12 nonnegative} 0]
     set capacitance [input_capacitance {*}$args]
     dict with values {}
     set omega [expr {2 * acos(-1) * $frequency}]
@@ -114,7 +86,7 @@ proc ::chimatch::match::input_impedance {args} {
 }
 
 proc ::chimatch::match::return_loss {args} {
-    set values [arguments return_loss $args {rs positive}]
+    set values [::chimatch::arguments return_loss $args {rs positive} 0]
     if {![dict exists $args zin]} {
         ::chimatch::fail "return_loss: zin is missing"
     }
@@ -125,7 +97,7 @@ proc ::chimatch::match::return_loss {args} {
     lassign $zin re im
     dict set values zin.re $re
     dict set values zin.im $im
-    set values [arguments return_loss $values {rs positive zin.re any zin.im any}]
+    set values [::chimatch::arguments return_loss $values {rs positive zin.re any zin.im any} 0]
     set rs [dict get $values rs]
     set re [dict get $values zin.re]
     set im [dict get $values zin.im]

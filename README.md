@@ -38,7 +38,7 @@ On a fresh machine, from the project root:
     bash .ci/run      # installs what is missing, tests, builds, signs off, prints signoff/pending
     make test         # the tests alone; the last line reads "N passed, N failed"
 
-`make` builds the device tables, the schematic netlist, the layout and the extracted netlist into build/. `make op` writes the operating point at tt and 27 C into build/op/. `make signoff` runs `signoff run signoff/lna.toml`.
+`make` builds the device tables, the schematic netlist, the layout and the extracted netlist into build/. `make tables` writes the device and noise tables of every corner into build/tables/, and `make op` writes the operating point at tt and 27 C into build/op/. `make signoff` runs `signoff run signoff/lna.toml`.
 
 ## Tools
 
@@ -60,9 +60,10 @@ Only a run of `signoff run signoff/lna.toml` whose last line is SIGNOFF PASS is 
 |---|---|
 | tool/, bin/chimatch | the Tcl package and its command-line front end |
 | design/sizes.tcl | every width, length, finger count, resistor and capacitor |
+| design/devices.tcl | flavours, finger width, lengths and bias grid of the device tables |
 | xschem/ | schematics and symbols |
 | layout/ | Magic Tcl layout scripts |
 | benches/ | ngspice testbenches |
 | signoff/ | lna.toml, the locked lna.limits.toml, pending |
-| doc/ | first-cut report, design review table |
+| doc/ | first-cut report, sizing manual, design review table |
 | tests/ | tcltest suites, tests/cases, tests/faults |
