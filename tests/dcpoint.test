@@ -72,7 +72,7 @@ test dcpoint-port-5 {a missing R6 fails} -body {
 
 test dcpoint-port-6 {an R5 that is not a number fails} -body {
     chimatch::dcpoint::port $linear $sizes vdd 1.8 vd3 0.5 r5 400ohm r6 $r6
-} -returnCodes error -errorCode CHIMATCH -result {port: r5 is not a finite number (400ohm)}
+} -returnCodes error -errorCode CHIMATCH -result {port: r5 is not a number (400ohm)}
 
 test dcpoint-port-7 {a zero R5 fails} -body {
     chimatch::dcpoint::port $linear $sizes vdd 1.8 vd3 0.5 r5 0 r6 $r6
@@ -161,7 +161,7 @@ test dcpoint-solve-11 {a missing V(vbp) fails} -body {
 
 test dcpoint-solve-12 {a V(vbp) that is not a number fails} -body {
     chimatch::dcpoint::solve $linear $sizes {*}[dict replace $linear_args vbp 0.9V] low 0 high 1.8
-} -returnCodes error -errorCode CHIMATCH -result {solve: vbp is not a finite number (0.9V)}
+} -returnCodes error -errorCode CHIMATCH -result {solve: vbp is not a number (0.9V)}
 
 test dcpoint-solve-13 {an unknown argument fails} -body {
     chimatch::dcpoint::solve $linear $sizes {*}$linear_args low 0 high 1.8 vsg4 0.6

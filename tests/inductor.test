@@ -42,7 +42,7 @@ test inductor-total-6 {an odd argument list fails} -body {
 
 test inductor-total-7 {an unknown argument fails} -body {
     chimatch::inductor::total_capacitance cx 9e-15 cgs7 3e-15 cgs10 6e-15 cgs9 1e-15
-} -returnCodes error -errorCode CHIMATCH -result {total_capacitance: unknown argument cgs9}
+} -returnCodes error -errorCode CHIMATCH -match glob -result {total_capacitance: unknown argument cgs9 *}
 
 # capacitance at y
 set node_y {cgs9 12e-15 cgb9 3e-15 cgd9 4e-15 gm9 4e-3 gmb9 5e-4 gds9 2.5e-4 r5 400

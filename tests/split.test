@@ -48,7 +48,7 @@ test split-aip3-8 {a missing K6 fails} -body {
 
 test split-aip3-9 {a load that is not a number fails} -body {
     chimatch::split::aip3 a 2.0 {*}[dict replace $stage rl 50R] k5 -0.01 k6 0.02
-} -returnCodes error -errorCode CHIMATCH -result {aip3: rl is not a finite number (50R)}
+} -returnCodes error -errorCode CHIMATCH -result {aip3: rl is not a number (50R)}
 
 test split-aip3-10 {a zero gm6 fails} -body {
     chimatch::split::aip3 a 2.0 {*}[dict replace $stage gm6 0] k5 -0.01 k6 0.02

@@ -11,11 +11,19 @@ proc ::chimatch::fail {message} {
     throw CHIMATCH $message
 }
 
-# name value pairs of an equation, each checked against its bound: any, nonnegative or
-# positive; a procedure that checks its arguments in parts passes strict 0
+# name value pairs of an equation, each checked against its bound: any, nonnegative,
+# positive, or list (of numbers of at least 0); a procedure that checks its
+# arguments in parts passes strict 0
 proc ::chimatch::arguments {procedure pairs bounds {strict 1}} {
     if {[llength $pairs] % 2 != 0} {
         ::chimatch::fail "$procedure: arguments must come as name value pairs"
+    }
+    if {$strict} {
+        foreach name [dict keys $pairs] {
+            if {![dict exists $bounds $name]} {
+                ::chimatch::fail "$procedure: unknown argument $name (known: [dict keys $bounds])"
+            }
+        }
     }
     set values [dict create]
     foreach {name bound} $bounds {
@@ -23,6 +31,19 @@ proc ::chimatch::arguments {procedure pairs bounds {strict 1}} {
             ::chimatch::fail "$procedure: $name is missing"
         }
         set given [dict get $pairs $name]
+        if {$bound eq "list"} {
+            if {[llength $given] == 0} {
+                ::chimatch::fail "$procedure: $name is empty"
+            }
+            foreach value $given {
+                if {![string is double -strict $value] || [catch {expr {abs(double($value))}} magnitude]
+                        || $magnitude == Inf || $value < 0} {
+                    ::chimatch::fail "$procedure: $name holds '$value', not a number of at least 0"
+                }
+            }
+            dict set values $name $given
+            continue
+        }
         if {![string is double -strict $given]} {
             ::chimatch::fail "$procedure: $name is not a number ($given)"
         }
@@ -36,11 +57,6 @@ proc ::chimatch::arguments {procedure pairs bounds {strict 1}} {
             ::chimatch::fail "$procedure: $name must be positive ($given)"
         }
         dict set values $name $value
-    }
-    foreach name [dict keys $pairs] {
-        if {$strict && ![dict exists $values $name]} {
-            ::chimatch::fail "$procedure: unknown argument $name"
-        }
     }
     return $values
 }

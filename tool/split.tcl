@@ -1,52 +1,9 @@
 namespace eval ::chimatch::split {}
 
-proc ::chimatch::split::arguments {procedure pairs bounds} {
-    if {[llength $pairs] % 2 != 0} {
-        ::chimatch::fail "$procedure: arguments must come as name value pairs"
-    }
-    foreach name [dict keys $pairs] {
-        if {![dict exists $bounds $name]} {
-            ::chimatch::fail "$procedure: unknown argument $name (known: [dict keys $bounds])"
-        }
-    }
-    set values [dict create]
-    foreach {name bound} $bounds {
-        if {![dict exists $pairs $name]} {
-            ::chimatch::fail "$procedure: $name is missing"
-        }
-        set given [dict get $pairs $name]
-        if {$bound eq "list"} {
-            if {[llength $given] == 0} {
-                ::chimatch::fail "$procedure: $name is empty"
-            }
-            foreach value $given {
-                if {![string is double -strict $value] || [catch {expr {abs(double($value))}} magnitude]
-                        || $magnitude == Inf || $value < 0} {
-                    ::chimatch::fail "$procedure: $name holds '$value', not a number of at least 0"
-                }
-            }
-            dict set values $name $given
-            continue
-        }
-        if {![string is double -strict $given] || [catch {expr {abs(double($given))}} magnitude]
-                || $magnitude == Inf} {
-            ::chimatch::fail "$procedure: $name is not a finite number ($given)"
-        }
-        if {$bound eq "positive" && $given <= 0} {
-            ::chimatch::fail "$procedure: $name must be positive ($given)"
-        }
-        if {$bound eq "nonnegative" && $given < 0} {
-            ::chimatch::fail "$procedure: $name must not be negative ($given)"
-        }
-        dict set values $name [expr {double($given)}]
-    }
-    return $values
-}
-
 # a and b are the gains from in to the gates of M6 (d2) and M5 (d3), b as a
 # magnitude; k5 and k6 are the third-order coefficients d3id/6 of M5 and M6
 proc ::chimatch::split::aip3 {args} {
-    set values [arguments aip3 $args {
+    set values [::chimatch::arguments aip3 $args {
         a nonnegative b positive gm5 positive gm6 positive k5 any k6 any rl positive}]
     dict with values {}
     set x [expr {$rl * ($gm5 * $b + $gm6 * $a)}]
@@ -61,7 +18,7 @@ proc ::chimatch::split::aip3 {args} {
 
 # the candidate a of greatest AIP3; the first of equal ones wins
 proc ::chimatch::split::greatest {args} {
-    set values [arguments greatest $args {
+    set values [::chimatch::arguments greatest $args {
         candidates list b positive gm5 positive gm6 positive k5 any k6 any rl positive}]
     dict with values {}
     set best {}
@@ -82,7 +39,7 @@ proc ::chimatch::split::describe {a b gm5 gm6 rl} {
 
 # the reference paper's IIP3-optimal a, reported only
 proc ::chimatch::split::optimal {args} {
-    set values [arguments optimal $args {b positive gm5 positive gm6 positive rl positive}]
+    set values [::chimatch::arguments optimal $args {b positive gm5 positive gm6 positive rl positive}]
     dict with values {}
     set a [expr {2 * $rl * $gm5 * $b / (3 + $gm6 * $rl)}]
     return [describe $a $b $gm5 $gm6 $rl]
@@ -90,7 +47,7 @@ proc ::chimatch::split::optimal {args} {
 
 # a at which M6's gate and source move together, so that M2's noise cancels
 proc ::chimatch::split::cancelling {args} {
-    set values [arguments cancelling $args {b positive gm5 positive gm6 positive rl positive}]
+    set values [::chimatch::arguments cancelling $args {b positive gm5 positive gm6 positive rl positive}]
     dict with values {}
     return [describe [expr {$gm5 * $rl * $b}] $b $gm5 $gm6 $rl]
 }
