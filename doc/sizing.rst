@@ -378,7 +378,7 @@ At DC R4 carries no current, so M3 is diode-connected with VGS3 = V(d3). M4's ga
 
 I9 comes from the active inductor's own DC chain at the given V(d3). M8 conducts with VGS8 = V(d3) and VDS8 = V(x), and the diode M7 carries I8 and sets V(x) = vdd - VSG7. M10 mirrors it with VSG10 = VSG7 and VSD10 = vdd - V(y). I10 flows through R6 and the diode M11, so V(y) = VGS11 + I10 R6, and M9 with R5 meets VGS9 + I9 R5 = V(y), with its source at I9 R5 above vss. Each loop, and KCL at d3, is solved by bisection with 40 halvings inside a bracket. ``chimatch::dcpoint::port`` gives the chain at a given V(d3), and ``chimatch::dcpoint::solve`` gives V(d3), I3, I4, I9, I5, V(x) and V(y). M5 is read at VGS5 = V(d3) with VDS5 at the out level that the caller gives, because the solution does not compute the out level. A search that brackets no root fails with its ends and the residual at each end.
 
-Device currents come from the table's single 5 um finger, scaled by total width over 5 um. That leaves out the difference between a multi-finger device and its single fingers, and the narrower 2 um fingers of M7 to M11. At the block's bias a pfet of 180 um in 36 fingers conducts 9.3 % more than 36 single fingers, and nfet_01v8_lvt of 120 um in 24 fingers 5.1 % more, in a separate check run at tt_27 and not committed.
+Device currents come from the table's single 5 um finger, scaled by total width over 5 um. That leaves out the difference between a multi-finger device and its single fingers, and the narrower 2 um fingers of M7 to M11. At the block's bias at tt_27, the table scaled to M4 (pfet_01v8, 180 um in 36 fingers) gives 8.4 % less current than the drawn device, and scaled to M3 (nfet_01v8_lvt, 120 um in 24 fingers) 4.5 % less, in the cases ``dcpoint-fingers-M4`` and ``dcpoint-fingers-M3`` of tests/dcpoint.test, which hold each within 10 %.
 
 The .op case in tests/dcpoint.test (``dcpoint-op-tt_27`` and ``dcpoint-op-ss_80``) runs the schematic netlist, reads V(vbp) and the out level from the same .op, and reads R5 = V(s9)/I9 and R6 = (V(y) - V(z))/I10 from it. The tables come from tests/cases/dcpoint_devices.tcl. The tolerances are 10 % on currents and 20 mV on V(d3), and V(x) and V(y) are printed without a tolerance. ``tclsh tests/dcpoint.test`` printed:
 

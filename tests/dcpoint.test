@@ -199,6 +199,40 @@ test dcpoint-setup-1 {the tables and the block netlist are built} -body {
     set built
 } -result 0
 
+# the table holds one nf=1 finger; a device of many fingers draws more at the same bias,
+# and the scaled table current must stay within the 10 % of the prediction rows
+foreach {device flavour length width fingers vgs vds} {
+    M4 pfet_01v8 0.15 180 36 0.871 1.113
+    M3 nfet_01v8_lvt 0.35 120 24 0.682 0.682
+} {
+    test dcpoint-fingers-$device "$device as $fingers table fingers is within 10 % of the drawn device at tt_27" -body {
+        set kit [chimatch::require_kit sky130A]
+        set sign [expr {[string match p* $flavour] ? -1 : 1}]
+        set deck [list "* $device drawn in fingers against the table's single finger" \
+            ".lib $kit/libs.tech/combined/sky130.lib.spice tt" ".temp 27" \
+            "vg g 0 [expr {$sign * $vgs}]" "vd d 0 [expr {$sign * $vds}]" \
+            "x1 d g 0 0 sky130_fd_pr__$flavour w=$width l=$length nf=$fingers" \
+            ".control" "op" "let drawn = abs(@m.x1.msky130_fd_pr__$flavour\[id\])" "print drawn" ".endc" ".end"]
+        set run [scratch dcpoint_fingers_$device]
+        set handle [open [file join $run deck.sp] w]
+        puts $handle [join $deck \n]
+        close $handle
+        set here [pwd]
+        cd $run
+        set output [exec ngspice -b deck.sp 2>@1]
+        cd $here
+        if {![regexp {(?n)^drawn = (\S+)$} $output -> drawn]} {
+            error "the finger run printed no current"
+        }
+        set table [chimatch::lookup::load tt_27 $tables]
+        set scaled [expr {$width / [chimatch::lookup::width $table $flavour]
+            * [chimatch::lookup::value $table $flavour $length 0.0 $vds $vgs id]}]
+        set error [expr {$scaled / $drawn - 1}]
+        puts [format "%s: %d table fingers %.4g A, drawn device %.4g A, %+.1f %%" $device $fingers $scaled $drawn [expr {100 * $error}]]
+        expr {abs($error) <= 0.10 ? "ok" : [format "%+.1f %%" [expr {100 * $error}]]}
+    } -result ok
+}
+
 # tolerances: 10 % on currents, 20 mV on V(d3); the tables hold one 5 um finger at
 # a 25 mV and 100 mV grid, while the block's devices have many fingers and M7 to M11 have 2 um ones
 foreach corner {tt_27 ss_80} {
