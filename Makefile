@@ -8,13 +8,13 @@ JOBS ?= $(shell nproc)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 LAYOUT_SOURCES := $(wildcard layout/*.tcl)
 
-.PHONY: all tables netlist layout extract op bench-time test signoff clean
+.PHONY: all tables netlist layout extract op predict check bench-time test signoff clean
 
 all: tables netlist layout extract
 
 tables: build/tables/done
 
-build/tables/done: tool/tables.tcl tool/lookup.tcl tool/sim.tcl design/devices.tcl signoff/lna.limits.toml
+build/tables/done: tool/tables.tcl tool/lookup.tcl tool/sim.tcl design/devices.tcl signoff/lna.limits.toml signoff/lna.toml
 	tclsh bin/chimatch tables --jobs $(JOBS)
 	touch $@
 
@@ -37,10 +37,19 @@ build/extracted/chimatch_lna.spice: build/layout/chimatch_lna.mag build/netlist/
 op: build/netlist/chimatch_lna.spice
 	tclsh bin/chimatch op --corner tt_27
 
+predict: build/tables/done
+	tclsh bin/chimatch predict --corner tt_27
+
+# the prediction against the .op of the schematic and of the extracted block
+check: build/tables/done build/netlist/chimatch_lna.spice build/extracted/chimatch_lna.spice
+	tclsh bin/chimatch check --corner tt_27
+	tclsh bin/chimatch check --corner tt_27 --netlist build/extracted/chimatch_lna.spice
+
 bench-time: build/extracted/chimatch_lna.spice
 	tclsh bin/chimatch sim benches/twotone.sp --netlist build/extracted/chimatch_lna.spice --corner tt_27
 
-test:
+# the tests read the device tables and the schematic netlist
+test: build/tables/done build/netlist/chimatch_lna.spice
 	tclsh tests/all.tcl
 
 signoff: all

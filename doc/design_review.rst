@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was read against the specification before design work, and the signal path was then simulated at tt_27. The tables below keep each finding, its fix and what covers it. A finding whose covering case is not built yet names the step that adds it, and its state says so. Step numbers are those of the order of work in the architecture.
+The plan was read against the specification before design work, and the signal path was then simulated at tt_27. The tables below keep each finding, its fix and what covers it. A finding whose covering case is not built yet names the step that adds it, and its state says so. Step numbers are those of the order of work in the architecture: the prediction is step 5, the bias 6, the benches 7, the design attempts 8, the sizing loop 9, the corners, Monte Carlo and cancellation faults 10, the final layout and hand-over 11, and the crossings and datasheet 12.
 
 Review of the plan
 ------------------
@@ -26,7 +26,7 @@ Review of the plan
      - supply current reaches 6 mA at ss_80 because res_xhigh_po falls with temperature
      - high
      - supply current budgeted at the 80 C corners, weak-inversion reference device, optional res_high_po segment
-     - dc bench at all seven corners (step 7), `make crossings` (step 10)
+     - dc bench at all seven corners (step 7), `make crossings` (step 12)
      - open
    * - 3
      - shorting Cx moves S21 at 1.2 GHz by 0.7 to 2 dB only, so spec:s21 still passes
@@ -44,14 +44,14 @@ Review of the plan
      - halving M3 and M4 moves NF by a few tenths of a dB only
      - medium
      - second entry cs_half_width_ratio on the cancellation check
-     - fault entries cs_half_width and cs_half_width_ratio (step 7)
+     - fault entries cs_half_width and cs_half_width_ratio (step 10)
      - open
    * - 6
      - the DC current of M9 flows out of d3, so I3 = I4 - I9 and M5 comes out low
      - medium
      - DC solution of d3 includes the active inductor port, .op prints I3, I4, I9 and I5
-     - tests/dcpoint.test (the d3 solution with the port against .op at tt_27 and ss_80, step 4); `chimatch check` against .op (step 5), dc bench (step 7)
-     - open, the d3 case passes and the rest stays with the sizing step
+     - tests/dcpoint.test (the d3 solution with the port against .op at tt_27 and ss_80, step 4); `chimatch check` against .op at tt_27, ss_80 and ff_m20 (step 5), dc bench (step 7)
+     - fixed, M3, M4, M9 and M5 hold within 0.3 % of the extracted block's .op at all three corners; on the schematic M9 misses at ff_m20 (listed)
    * - 7
      - device tables without VSB mispredict gm2 by 15 to 19 %
      - medium
@@ -62,7 +62,7 @@ Review of the plan
      - the equation 22 split puts NF at 4.75 to 6.1 dB
      - medium
      - equation 18 is a hard constraint, equation 22 is reported only, CG share below 0.8 refused
-     - ``chimatch::split::optimal`` reports the split (step 4); the refusal below a CG share of 0.8 and its case just past the bound come with the sizing step (step 5)
+     - ``chimatch::split::optimal`` reports the split (step 4); the refusal below a CG share of 0.8 and its case just past the bound come with the sizing loop (step 9)
      - open
    * - 9
      - extracted two-tone runs with a many-unit decoupling array take 36 minutes of CI
@@ -100,7 +100,7 @@ Simulations after the review
      - NF, IIP3 and supply current bind together at tt
      - high
      - every corner evaluated inside the sizing loop, unmet rows kept on the pending list
-     - corner predictions against the benches (steps 5 and 8)
+     - corner predictions against the benches (steps 5 and 9)
      - open
    * - 13
      - flicker noise of M3 and bias resistors behind small coupling capacitors raise NF at 0.1 and 0.2 GHz
@@ -112,8 +112,8 @@ Simulations after the review
      - M2's current set by R2 lets gm2 and S11 drift over corners
      - high
      - M2's current drawn from `in` by a mirrored sink
-     - gm2 per corner against .op (step 5), S11 at all corners (step 8)
-     - open, the first cut has the sink (M12)
+     - gm2 per corner against .op (step 5), S11 at all corners (step 10)
+     - open, the first cut has the sink (M12), and the predicted gm2 holds within 0.6 % of the extracted block's .op at tt_27, ss_80 and ff_m20
 
 Review of the first work orders
 -------------------------------
@@ -169,3 +169,49 @@ Second review of the plan
      - the sizing step weighs a d3 load made mainly of a resistor to a decoupled node at the d3 level against the active inductor
      - the miss:ai_noise row of signoff/pending, noise bench (step 7)
      - still open
+
+Measurements of the first cut
+-----------------------------
+
+The first cut was run at tt_27, ss_80 and ff_m20 on its schematic with the package, and single changes were made from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - 15
+     - IIP3 is -12.8 dBm at tt_27 (-16.8 extracted), and the CS and CG paths put their third-order products at out in phase, so no change of boost, gain or output current moves it by 1 dB
+     - high
+     - IIP3 predicted path by path with its phase; the linearity work is a design step with recorded attempts
+     - the per-path prediction (step 5), two-tone sign-off bench (step 7), attempts (step 8)
+     - open
+   * - 16
+     - the active inductor carries 0.26 of the output noise at tt_27, as much as the CS pair, and a held resistor in its place gave 4.5 dB at 4.0 mA against 5.3 dB
+     - high
+     - the active inductor designed for noise and swing with the least port transconductance that the peaking allows; a resistor to a held node at the d3 level may share the load
+     - the active inductor's terms in the noise factor (step 5), attempts (step 8)
+     - open
+   * - 17
+     - Rollett K falls to 0.80 near 5.7 GHz at ff_m20, lower with more pair current or a wider M4
+     - high
+     - K checked at ff_m20 with every change of the CS pair, and its cause found before the chosen point lands
+     - K from the sp bench at all seven corners (step 7), stability study (step 8)
+     - open
+   * - 18
+     - ngspice leaves the body of res_xhigh_po noiseless, so every NF leaves out the gate lines and the bias references
+     - medium
+     - ``set enable_noisy_r`` in every run's .spiceinit, from the ``[spice] init`` lines of signoff/lna.toml
+     - tests/kitnoise.test (each resistor model of the block within 10 % of 4kTR through the tool's run path)
+     - fixed, the first cut's NF moves by 0.002 dB
+   * - 19
+     - the schematic's multi-finger instances carry up to 1.72 times the current of the separate fingers that the layout draws (M1 at ff_m20), so schematic figures differ from extracted ones
+     - high
+     - the tables carry each finger width that the block draws, and the prediction is held against the extracted block as well as the schematic
+     - ``chimatch check`` at tt_27 on both views in CI; schematic misses listed as predict rows
+     - open, the benches still read the schematic in the sizing cases

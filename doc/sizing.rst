@@ -8,7 +8,7 @@ Device tables
 
 ``chimatch tables`` runs one ngspice DC sweep per corner of signoff/lna.limits.toml and writes build/tables/CORNER.tsv. The corners are read from the limits file by Python's TOML reader, so no corner is typed twice. The process corner selects the section of the kit's sky130.lib.spice, and the temperature is the one that the limits file pairs with it.
 
-Every flavour of design/devices.tcl is swept at each of its lengths as one finger of the drawn width, at every VSB of the grid. Each sweep steps VGS from 0 to the corner's supply in 25 mV steps inside VDS from 0 to the supply in 0.1 V steps. The pfet is swept with its voltages mirrored, and its table holds magnitudes, so both kinds read alike.
+Every device of design/devices.tcl is swept at each of its lengths as one finger of its width, at every VSB of the grid. Each sweep steps VGS from 0 to the corner's supply in 25 mV steps inside VDS from 0 to the supply in 0.1 V steps. The pfet is swept with its voltages mirrored, and its table holds magnitudes, so both kinds read alike.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,19 @@ Every flavour of design/devices.tcl is swept at each of its lengths as one finge
    * - pfet_01v8
      - 5
      - 0.15, 0.18, 0.25, 0.35, 0.5, 1.0
+   * - nfet_01v8@2
+     - 2
+     - 0.15
+   * - pfet_01v8@2
+     - 2
+     - 0.15
+   * - nfet_01v8_lvt@4
+     - 4
+     - 0.35
 
-VSB takes 0, 0.4 and 0.8 V, because the sources of M2 and M6 sit near 0.8 V and a table without body bias mispredicts gm2 by 15 to 19 %.
+A device named flavour@width is the same flavour in narrower fingers. The block draws M1, M7, M9 to M11 and MREFN in 2 um fingers and M8 in 4 um fingers, and a 2 um finger of nfet_01v8 carries only 0.87 of the current per um of a 5 um finger at VGS = VDS = 0.81 V (tt_27). A transistor of design/sizes.tcl reads the table of its own finger width where there is one, and the flavour's 5 um fingers otherwise.
+
+VSB takes 0, 0.4, 0.8 and 1.2 V. The sources of M2 and M6 sit between 0.7 and 0.95 V, and a table without body bias mispredicts gm2 by 15 to 19 %.
 
 .. list-table::
    :header-rows: 1
@@ -61,6 +72,11 @@ VSB takes 0, 0.4 and 0.8 V, because the sources of M2 and M6 sit near 0.8 V and 
 
 The derivatives are central differences along the VGS sweep, over three points for the second and five points for the third. They are not defined at the two ends of a sweep, where the file holds nan.
 
+Resistor table
+--------------
+
+``chimatch tables`` also writes build/tables/resistors_CORNER.tsv, with the resistance of each poly resistor of fixed width at 0.5, 5 and 40 um, read by an operating point with 0.1 V across it. ``chimatch::lookup::resistance`` interpolates linearly in length between them and refuses a length outside. At tt_27 res_high_po_1p41 gives 393, 1429 and 9490 ohm, which lie on one straight line (230.3 ohm/um) within 0.1 ohm, so the end resistance is carried exactly. The voltage coefficient of res_xhigh_po is left out, because a res_xhigh_po_0p69 of 10 um read 31.53 kohm with 0.1 V across it and 31.46 kohm with 1.8 V, 0.2 % apart. res_generic_po is not in the table, because the block's only one (RDAMP) carries no DC current.
+
 Noise table
 -----------
 
@@ -76,7 +92,7 @@ gm/ID is inverted on the branch above weak inversion, where it falls as VGS rise
 Table checks
 ------------
 
-tests/tables.test builds a small table (nfet_01v8 at 0.15 and 0.5 um and pfet_01v8 at 0.15 um, at tt_27 and ss_80) and checks it against separate ngspice runs.
+tests/tables.test builds a small table (nfet_01v8 at 0.15 and 0.5 um, nfet_01v8@2 and pfet_01v8 at 0.15 um, res_high_po_5p73, at tt_27 and ss_80) and checks it against separate ngspice runs.
 
 .. list-table::
    :header-rows: 1
@@ -99,21 +115,30 @@ tests/tables.test builds a small table (nfet_01v8 at 0.15 and 0.5 um and pfet_01
    * - tables-noise-3
      - density at 1 GHz against a .noise run of the same device loaded by a noiseless 1 ohm resistor
      - 5 %
+   * - tables-length-1
+     - gm and id at L = 0.3 um, between the 0.15 and 0.5 um rows, against a .op
+     - 10 %
+   * - tables-narrow-1
+     - id of the nfet_01v8@2 row against a .op of one 2 um finger (the 5 um row scaled to 2 um misses by more than 5 %)
+     - 2 %
+   * - tables-resistor-1
+     - res_high_po_5p73 at 12 um, between the 0.5 and 40 um rows, against a .op at ss_80
+     - 1 %
 
 Run time
 --------
 
-Both runs below started from an empty build/tables on this 8-core machine and were timed by /usr/bin/time.
+Both runs below built the tables of design/devices.tcl (with the narrow fingers, the VSB row at 1.2 V and the resistor table) into an empty folder on this 8-core machine, through ``chimatch::tables::build`` with the jobs given, and were timed by /usr/bin/time.
 
 .. list-table::
    :header-rows: 1
 
-   * - command
+   * - jobs
      - wall time
-   * - ``chimatch tables --jobs 1``
-     - 160.8 s
-   * - ``chimatch tables --jobs 8``
-     - 79.8 s
+   * - 1
+     - 196.7 s
+   * - 8
+     - 109.7 s
 
 The ngspice runs share the jobs, but the output of each corner is read and written by one Tcl process, one corner after another, so eight jobs do not give eight times the speed. ``make tables`` uses as many jobs as the machine has cores.
 
@@ -287,7 +312,14 @@ tests/cancellation.test runs the block's schematic netlist at tt_27 alone, with 
 
 The first cut is not at the cancelling split. Its CS path is 1.24 to 1.60 times the CG path, and the gm3 + gm4 that would cancel is 22.6, 21.0 and 17.6 mS at the three frequencies, against 28.2 mS. The input conductance from the devices is 13.3 mS against 12.7 mS for Re(Y_in) from the same run, where a match needs 20 mS. M2's noise therefore falls by only 5.9 dB at 1.2 GHz. The CS pair and the active inductor each carry about 0.9 of F - 1.
 
-The individual noise terms are printed against the on run's shares without a tolerance, and they miss by up to about 35 %: the output stage by 0.109 against 0.169 at 0.2 GHz (the flicker of M6 is left out), R3 by about 20 %, and the residual by 0.118 against 0.090 at 0.6 GHz. The bias-resistor term (2e-4 to 4e-5 of F here) cannot be checked in simulation, because ngspice's .noise gives the kit's res_xhigh_po noise at its two end resistors only, 0.0015 of 4kTR in tests/kitnoise.test. That case fails and stands on the pending list, and until the noise bench adds the missing bodies every simulated NF leaves them out.
+The individual noise terms are printed against the on run's shares without a tolerance, and they miss by up to about 35 %: the output stage by 0.109 against 0.169 at 0.2 GHz (the flicker of M6 is left out), R3 by about 20 %, and the residual by 0.118 against 0.090 at 0.6 GHz. The bias-resistor term (2e-4 to 4e-5 of F here) is not compared with a simulation yet.
+
+Resistor noise
+--------------
+
+ngspice makes the body of res_xhigh_po, whose value depends on its own voltage, a behavioural resistor, and such a resistor has no thermal noise unless ``set enable_noisy_r`` is in effect. Without it only the two end resistors are noisy, and a res_xhigh_po_0p35 of 20 um gives 0.0015 of 4kTR. The line therefore stands in the ``[spice] init`` of signoff/lna.toml, and ``chimatch::sim::spiceinit`` writes the same lines into a .spiceinit in the folder of every ngspice run of the tool (``sim``, ``op``, ``check`` and ``tables``) and of every test. tests/kitnoise.test runs each resistor model of the block through ``chimatch::sim::run`` and holds its noise within 10 % of 4kTR: res_xhigh_po_0p35, res_xhigh_po_0p69, res_high_po_1p41, res_high_po_5p73 and res_generic_po all read between 0.99999 and 1.00001. The case ``kitnoise-without-1`` runs the same deck in a folder without the line and still finds res_xhigh_po_0p35 below 0.01 of 4kTR, so a run that loses the line shows it.
+
+The draft noise bench at tt_27 on the schematic (``tclsh bin/chimatch sim benches/noise.sp --corner tt_27``) gave a largest NF from 0.2 to 1.2 GHz of 5.3155 dB with the line and 5.3136 dB without it (the same deck in a folder without .spiceinit), and 5.5235 against 5.5190 dB at 0.1 GHz. The first cut's res_xhigh_po gate lines of 295 kohm sit behind 10 pF coupling capacitors, a corner near 54 kHz, so their noise moves NF by 0.002 to 0.005 dB in band.
 
 Active inductor
 ---------------
@@ -378,7 +410,7 @@ At DC R4 carries no current, so M3 is diode-connected with VGS3 = V(d3). M4's ga
 
 I9 comes from the active inductor's own DC chain at the given V(d3). M8 conducts with VGS8 = V(d3) and VDS8 = V(x), and the diode M7 carries I8 and sets V(x) = vdd - VSG7. M10 mirrors it with VSG10 = VSG7 and VSD10 = vdd - V(y). I10 flows through R6 and the diode M11, so V(y) = VGS11 + I10 R6, and M9 with R5 meets VGS9 + I9 R5 = V(y), with its source at I9 R5 above vss. Each loop, and KCL at d3, is solved by bisection with 40 halvings inside a bracket. ``chimatch::dcpoint::port`` gives the chain at a given V(d3), and ``chimatch::dcpoint::solve`` gives V(d3), I3, I4, I9, I5, V(x) and V(y). M5 is read at VGS5 = V(d3) with VDS5 at the out level that the caller gives, because the solution does not compute the out level. A search that brackets no root fails with its ends and the residual at each end.
 
-Device currents come from the table's single 5 um finger, scaled by total width over 5 um. That leaves out the difference between a multi-finger device and its single fingers, and the narrower 2 um fingers of M7 to M11. At the block's bias at tt_27, the table scaled to M4 (pfet_01v8, 180 um in 36 fingers) gives 8.4 % less current than the drawn device, and scaled to M3 (nfet_01v8_lvt, 120 um in 24 fingers) 4.5 % less, in the cases ``dcpoint-fingers-M4`` and ``dcpoint-fingers-M3`` of tests/dcpoint.test, which hold each within 10 %.
+Device currents come from the table's single finger, scaled by total width over the finger width. At the block's bias at tt_27, the table scaled to M4 (pfet_01v8, 180 um in 36 fingers) gives 8.4 % less current than one schematic instance with nf = 36, and scaled to M3 (nfet_01v8_lvt, 120 um in 24 fingers) 4.5 % less, in the cases ``dcpoint-fingers-M4`` and ``dcpoint-fingers-M3`` of tests/dcpoint.test, which hold each within 10 %. The chapter on the prediction below shows that this is a difference of the schematic's multi-finger instance, and that the extracted block, whose fingers are separate devices, agrees with the table within 1 %.
 
 The .op case in tests/dcpoint.test (``dcpoint-op-tt_27`` and ``dcpoint-op-ss_80``) runs the schematic netlist, reads V(vbp) and the out level from the same .op, and reads R5 = V(s9)/I9 and R6 = (V(y) - V(z))/I10 from it. The tables come from tests/cases/dcpoint_devices.tcl. The tolerances are 10 % on currents and 20 mV on V(d3), and V(x) and V(y) are printed without a tolerance. ``tclsh tests/dcpoint.test`` printed:
 
@@ -487,3 +519,436 @@ The two-tone case in tests/split.test runs the schematic netlist at tt_27 with t
      - -4.14 dBm
 
 IIP3 does not peak at the split of equation 22 and rises by 0.7 dB towards the cancelling split. The expansion of equation 19 predicts the same direction at this block, because K5 and K6 are both negative and no real split cancels the third-order terms. The case that asserts a peak at the split, ``split-twotone-2``, fails and is kept on the pending list. The block's IIP3 lies about 8 dB below the output stage's own, so it is set before the output stage.
+
+Prediction of the DC point
+--------------------------
+
+``chimatch predict --corner C`` solves the block's DC point from design/sizes.tcl, the corner's device table and its resistor table, prints a short table and writes build/predict/C.tsv in the units of the .op table. Every node is found by bisection with 40 halvings inside a bracket of physical voltages, in this order:
+
+1. The bias references. RREFN feeds the diode MREFN, so (vdd - V(vbn))/RREFN = ID(MREFN), and RREFP loads the diode MREFP in the same way. RFN, RFP, R7 and R8 carry no DC current, so the gates of M1 and M12 sit at V(vbn) and the gate of M4 at V(vbp).
+2. The boost device. M1 at VGS = V(vbn) is loaded by R1, so (vdd - V(g2))/R1 = ID(M1) with VDS = V(g2).
+3. The input node. At each V(in) the sink M12 with R12 gives I12 (its source solved with VSB = V(s12)), and M2 with R3 gives I2 (its drain solved with VSB = V(in)). V(in) is where I2 = I12, because the coupling capacitors block every other DC path.
+4. The node d3 with the active inductor's port, as in the chapter above.
+5. The output node, where M6 (VSB = V(out)) passes what M5 sinks at VGS = V(d3).
+
+The supply current is the sum of RREFN, MREFP, M1, M2, M4, M6, M7 and M10. MDEC has no drain-source voltage, is drawn at L = 10 um outside the table, and is predicted to carry nothing. The residual of each step changes sign once inside its bracket, and a step whose bracket holds no root fails with its ends. tests/predict.test solves the block on a table in which every device conducts g (VGS - Vt) per finger whatever VDS and VSB, with resistors of a + b L, and holds every net, mirror current and the supply current within 1e-6 of the closed form written in the test.
+
+At tt_27 ``tclsh bin/chimatch predict --corner tt_27`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - table device
+     - ID (uA)
+     - VGS (V)
+     - VDS (V)
+     - gm (mS)
+   * - MREFN
+     - nfet_01v8@2
+     - 31.5
+     - 0.805
+     - 0.805
+     - 0.375
+   * - MREFP
+     - pfet_01v8
+     - 72.9
+     - 0.880
+     - 0.880
+     - 0.642
+   * - M1
+     - nfet_01v8@2
+     - 192.0
+     - 0.805
+     - 1.655
+     - 2.079
+   * - M12
+     - nfet_01v8
+     - 347.1
+     - 0.721
+     - 0.739
+     - 5.881
+   * - M2
+     - nfet_01v8
+     - 347.1
+     - 0.832
+     - 0.843
+     - 5.633
+   * - M3
+     - nfet_01v8_lvt
+     - 1280.0
+     - 0.684
+     - 0.684
+     - 14.310
+   * - M4
+     - pfet_01v8
+     - 1640.0
+     - 0.880
+     - 1.116
+     - 13.230
+   * - M5
+     - nfet_01v8_lvt
+     - 1938.0
+     - 0.684
+     - 0.734
+     - 21.620
+   * - M6
+     - nfet_01v8
+     - 1938.0
+     - 0.933
+     - 1.066
+     - 18.870
+   * - M7
+     - pfet_01v8@2
+     - 84.1
+     - 1.006
+     - 1.006
+     - 0.437
+   * - M8
+     - nfet_01v8_lvt@4
+     - 84.1
+     - 0.684
+     - 0.794
+     - 0.943
+   * - M9
+     - nfet_01v8@2
+     - 359.3
+     - 0.876
+     - 0.539
+     - 3.665
+   * - M10
+     - pfet_01v8@2
+     - 144.1
+     - 1.006
+     - 0.778
+     - 0.801
+   * - M11
+     - nfet_01v8@2
+     - 144.1
+     - 0.816
+     - 0.816
+     - 1.631
+   * - MDEC
+     - nfet_01v8
+     - 0.0
+     - 1.800
+     - 0.000
+     - 0.000
+
+The nets are V(vbn) 0.805, V(vbp) 0.920, V(g2) 1.656, V(in) 0.823, V(s12) 0.084, V(d2) 1.667, V(d3) 0.684 and V(out) 0.734 V, and the supply current is 4.449 mA.
+
+Check against the operating point
+---------------------------------
+
+``chimatch check --corner C [--netlist FILE]`` runs the prediction and an .op of the schematic netlist (or of the given one, such as build/extracted/chimatch_lna.spice) at the same corner, and prints one row per figure with the predicted and simulated value, the difference, the tolerance and the state. The tolerances are set once, in ``chimatch::check::tolerances``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tolerance
+     - set by
+   * - gm of every transistor
+     - 10 % of the .op, at least 1 uS
+     - the specification's acceptance
+   * - drain current of every transistor
+     - 10 % of the .op, at least 10 nA
+     - the project
+   * - supply current
+     - 10 % of the .op
+     - the project
+   * - net voltages (vbn, vbp, g2, in, s12, d2, d3, out)
+     - 50 mV
+     - the project
+
+The check finds each simulated transistor's design name through the schematic. A transistor is known by its flavour, its gate net and the pair of its drain and source nets, with nets inside a subcircuit named instance_net as Magic names them, so the separate fingers of the extracted block add up to their transistor. A simulated device that matches none, or two schematic transistors on the same nets, fail the check.
+
+A figure that misses must stand in signoff/pending as predict:CORNER:VIEW:FIGURE, with VIEW schematic or extracted (for example predict:tt_27:schematic:M1.id), and ``check`` shows it as listed. It exits with 1 when a miss is not listed, when a listed figure holds, and when a listed figure is no longer checked, so the list stays true in both directions. CI runs ``make check``, which checks tt_27 on the schematic and on the extracted block.
+
+The six runs below were made with ``tclsh bin/chimatch check --corner C`` and ``tclsh bin/chimatch check --corner C --netlist build/extracted/chimatch_lna.spice`` on the tables, netlists and layout of the commit that adds this chapter. Each entry is the difference from the .op, relative for currents and gm and in mV for nets. An entry marked listed misses its tolerance and stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_27 schematic
+     - ss_80 schematic
+     - ff_m20 schematic
+     - tt_27 extracted
+     - ss_80 extracted
+     - ff_m20 extracted
+   * - MREFN.id
+     - -0.1 %
+     - -0.1 %
+     - -0.1 %
+     - -0.1 %
+     - -0.1 %
+     - -0.1 %
+   * - MREFN.gm
+     - -0.3 %
+     - -0.3 %
+     - -0.6 %
+     - -0.4 %
+     - -0.3 %
+     - -0.6 %
+   * - MREFP.id
+     - -1.0 %
+     - -0.8 %
+     - -1.1 %
+     - -0.3 %
+     - -0.3 %
+     - -0.3 %
+   * - MREFP.gm
+     - -0.8 %
+     - -1.5 %
+     - +0.6 %
+     - -0.3 %
+     - -0.4 %
+     - -0.4 %
+   * - M1.id
+     - -18.6 % (listed)
+     - -16.6 % (listed)
+     - -39.4 % (listed)
+     - -0.2 %
+     - -0.1 %
+     - -0.2 %
+   * - M1.gm
+     - -8.4 %
+     - -9.6 %
+     - -37.7 % (listed)
+     - -0.4 %
+     - -0.3 %
+     - -0.6 %
+   * - M12.id
+     - -8.6 %
+     - -12.7 % (listed)
+     - +12.8 % (listed)
+     - +0.6 %
+     - +0.6 %
+     - +0.4 %
+   * - M12.gm
+     - -1.1 %
+     - -10.1 % (listed)
+     - +18.9 % (listed)
+     - +0.1 %
+     - +0.1 %
+     - -0.2 %
+   * - M2.id
+     - -8.6 %
+     - -12.7 % (listed)
+     - +12.8 % (listed)
+     - +0.6 %
+     - +0.6 %
+     - +0.4 %
+   * - M2.gm
+     - +2.1 %
+     - -5.8 %
+     - +17.0 % (listed)
+     - +0.0 %
+     - +0.1 %
+     - -0.6 %
+   * - M3.id
+     - -3.2 %
+     - -3.2 %
+     - +0.8 %
+     - -0.2 %
+     - -0.3 %
+     - -0.2 %
+   * - M3.gm
+     - -2.6 %
+     - -2.2 %
+     - -0.6 %
+     - -0.5 %
+     - -0.4 %
+     - -0.5 %
+   * - M4.id
+     - -3.6 %
+     - -3.0 %
+     - -4.0 %
+     - -0.2 %
+     - -0.2 %
+     - -0.1 %
+   * - M4.gm
+     - -1.8 %
+     - -2.6 %
+     - -0.1 %
+     - -0.2 %
+     - -0.3 %
+     - -0.2 %
+   * - M5.id
+     - -3.1 %
+     - -3.2 %
+     - +0.5 %
+     - -0.2 %
+     - -0.3 %
+     - -0.2 %
+   * - M5.gm
+     - -2.6 %
+     - -2.2 %
+     - -0.9 %
+     - -0.5 %
+     - -0.4 %
+     - -0.5 %
+   * - M6.id
+     - -3.1 %
+     - -3.2 %
+     - +0.5 %
+     - -0.2 %
+     - -0.3 %
+     - -0.2 %
+   * - M6.gm
+     - +5.8 %
+     - +7.2 %
+     - +1.7 %
+     - -0.5 %
+     - -0.3 %
+     - -0.4 %
+   * - M7.id
+     - -6.0 %
+     - -5.9 %
+     - -2.2 %
+     - -0.2 %
+     - -0.3 %
+     - -0.2 %
+   * - M7.gm
+     - +1.4 %
+     - +0.6 %
+     - +18.9 % (listed)
+     - -0.2 %
+     - -0.2 %
+     - -0.2 %
+   * - M8.id
+     - -6.0 %
+     - -5.9 %
+     - -2.2 %
+     - -0.2 %
+     - -0.3 %
+     - -0.2 %
+   * - M8.gm
+     - -4.9 %
+     - -4.4 %
+     - -3.0 %
+     - -0.5 %
+     - -0.4 %
+     - -0.5 %
+   * - M9.id
+     - -5.3 %
+     - -2.2 %
+     - -18.4 % (listed)
+     - +0.1 %
+     - +0.1 %
+     - +0.3 %
+   * - M9.gm
+     - -2.6 %
+     - -2.5 %
+     - -22.1 % (listed)
+     - -0.2 %
+     - -0.3 %
+     - -0.2 %
+   * - M10.id
+     - -5.1 %
+     - -1.2 %
+     - -18.1 % (listed)
+     - -0.1 %
+     - -0.2 %
+     - -0.1 %
+   * - M10.gm
+     - -6.8 %
+     - -5.5 %
+     - -13.9 % (listed)
+     - -0.1 %
+     - -0.2 %
+     - -0.1 %
+   * - M11.id
+     - -5.1 %
+     - -1.2 %
+     - -18.1 % (listed)
+     - -0.1 %
+     - -0.2 %
+     - -0.1 %
+   * - M11.gm
+     - -1.7 %
+     - -2.0 %
+     - -24.1 % (listed)
+     - -0.5 %
+     - -0.4 %
+     - -0.3 %
+   * - MDEC.id
+     - +0.0 %
+     - +0.0 %
+     - +0.0 %
+     - +0.0 %
+     - +0.0 %
+     - +0.0 %
+   * - MDEC.gm
+     - +0.0 %
+     - +0.0 %
+     - +0.0 %
+     - +0.0 %
+     - +0.0 %
+     - +0.0 %
+   * - v(vbn)
+     - -0.4 mV
+     - -0.4 mV
+     - -0.7 mV
+     - -0.5 mV
+     - -0.5 mV
+     - -0.7 mV
+   * - v(vbp)
+     - -6.4 mV
+     - -4.1 mV
+     - -6.9 mV
+     - +0.5 mV
+     - +0.7 mV
+     - +0.5 mV
+   * - v(g2)
+     - +33.0 mV
+     - +27.0 mV
+     - +102.1 mV (listed)
+     - +0.3 mV
+     - +0.2 mV
+     - +0.3 mV
+   * - v(in)
+     - +19.8 mV
+     - +12.3 mV
+     - +86.5 mV (listed)
+     - +0.6 mV
+     - +0.5 mV
+     - +1.3 mV
+   * - v(s12)
+     - -7.9 mV
+     - -12.4 mV
+     - +11.3 mV
+     - +0.5 mV
+     - +0.5 mV
+     - +0.4 mV
+   * - v(d2)
+     - +12.6 mV
+     - +19.6 mV
+     - -17.9 mV
+     - -0.8 mV
+     - -0.9 mV
+     - -0.7 mV
+   * - v(d3)
+     - +1.1 mV
+     - +2.6 mV
+     - +2.9 mV
+     - -0.6 mV
+     - -0.6 mV
+     - -0.6 mV
+   * - v(out)
+     - +6.0 mV
+     - +5.6 mV
+     - -11.7 mV
+     - +0.2 mV
+     - +0.1 mV
+     - -0.1 mV
+   * - idd
+     - -4.6 %
+     - -4.5 %
+     - -3.7 %
+     - -0.1 %
+     - -0.2 %
+     - -0.1 %
+
+The extracted block agrees with the prediction within 0.6 % in every current and gm and within 1.3 mV in every net at all three corners. The schematic misses, and the misses come from the schematic's instances, not from the tables. A schematic transistor is one instance with nf fingers (M1 is W = 8 um with nf = 4), while the layout draws the fingers as separate devices that the extraction lists one by one. An ngspice .op of one nf = 4, W = 8 um nfet_01v8 at VGS = 0.8 V and VDS = 1.6 V carries 1.25 times the current of four separate 2 um fingers at tt_27, and 1.72 times at ff_m20. The bias cell's MREFN (one finger) holds in both views. M1 and what follows from its current (V(g2), V(in), M12 and M2) miss on the schematic, and the active inductor's 2 um devices miss at ff_m20. Every figure that a bench reads on the schematic carries this error, up to 39 % in M1's current at ff_m20, so the sign-off figures are the extracted ones.

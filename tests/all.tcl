@@ -1,8 +1,9 @@
 set here [file dirname [file normalize [info script]]]
 cd [file dirname $here]
 
-# each file runs in its own tclsh under a time limit
-set limit 300
+# each file runs in its own tclsh; the limit only stops a hung run, so it lies far
+# above the slowest file on a loaded machine, and the ngspice runs are bounded by counts
+set hung_limit 3600
 set passed 0
 set failed 0
 set files [lsort [glob -nocomplain -directory $here *.test]]
@@ -30,7 +31,7 @@ foreach file $files {
     set name [file tail $file]
     puts "== $name"
     set status [catch {
-        exec timeout $limit [info nameofexecutable] $file -verbose {body pass error} 2>@1
+        exec timeout $hung_limit [info nameofexecutable] $file -verbose {body pass error} 2>@1
     } output options]
     regsub {\n?child process exited abnormally$} $output {} output
     puts [join [lsearch -all -inline -not -regexp [split $output \n] {^\+\+\+\+ \S+ PASSED$}] \n]

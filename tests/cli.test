@@ -22,13 +22,23 @@ test cli-1.4 {sizes of a missing file fails} -body {
     run_chimatch sizes [file join $cases no_such_sizes.tcl]
 } -match glob -result {1 {chimatch: sizes file *no_such_sizes.tcl not found}}
 
-set number 0
-foreach command {size predict check} {
-    incr number
-    test cli-2.$number "$command says it is not built yet" -body {
-        run_chimatch $command
-    } -result [list 1 "chimatch: $command is not built yet"]
-}
+test cli-2.1 {size says it is not built yet} -body {
+    run_chimatch size
+} -result {1 {chimatch: size is not built yet}}
+
+test cli-2.2 {predict at an unknown corner is a failed run} -body {
+    run_chimatch predict --corner tt_125
+} -match glob -result {1 {chimatch: unknown corner tt_125*}}
+
+test cli-2.3 {predict with an unknown option is a bad call} -body {
+    lindex [run_chimatch predict --corners tt_27] 0
+} -result 2
+
+test cli-2.4 {predict prints the short table and writes the prediction} -body {
+    lassign [run_chimatch predict --corner tt_27] code output
+    list $code [regexp {(?n)^supply current [0-9.]+ mA$} $output] \
+        [file exists [file join $root build predict tt_27.tsv]]
+} -result {0 1 1}
 
 test cli-2.5 {op with an unknown option is a bad call} -body {
     lassign [run_chimatch op --corners tt_27] code output

@@ -25,11 +25,16 @@ proc read_file {path} {
     return $text
 }
 
-# scratch folders sit under build/ because the tools write logs into them
+# scratch folders sit under build/ because the tools write logs into them; each
+# gets the project's .spiceinit, so that a test's own ngspice run counts resistor noise
+set spiceinit [chimatch::sim::init_lines]
 proc scratch {name} {
     set folder [file join $::root build test $name]
     file delete -force $folder
     file mkdir $folder
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle [join $::spiceinit \n]
+    close $handle
     return $folder
 }
 

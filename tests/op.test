@@ -9,6 +9,10 @@ test op-parse-2 {labels join the instance path without the x prefixes} -body {
     list [chimatch::op::label xm1] [chimatch::op::label xai.xm7]
 } -result {m1 ai_m7}
 
+test op-parse-2b {an extracted finger keeps its x before a digit} -body {
+    list [chimatch::op::label x12] [chimatch::op::label xai.x3]
+} -result {x12 ai_x3}
+
 test op-parse-3 {a missing netlist fails} -body {
     chimatch::op::subcircuits [file join $cases no_such_netlist.spice]
 } -returnCodes error -match glob -result {*netlist*is missing}

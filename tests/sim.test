@@ -30,6 +30,23 @@ test sim-corners-6 {an unknown corner name fails} -body {
     chimatch::sim::corner tt_125 signoff/lna.limits.toml
 } -returnCodes error -match glob -result {*unknown corner tt_125*}
 
+# .spiceinit lines
+test sim-init-1 {the sign-off configuration sets enable_noisy_r} -body {
+    chimatch::sim::init_lines
+} -result {{set enable_noisy_r}}
+
+test sim-init-2 {a configuration without spice init lines fails} -body {
+    chimatch::sim::init_lines [file join $cases config_no_spice.toml]
+} -returnCodes error -match glob -result {*config_no_spice.toml has no \[spice\] init lines}
+
+test sim-init-3 {init lines that leave out enable_noisy_r fail} -body {
+    chimatch::sim::init_lines [file join $cases config_quiet_spice.toml]
+} -returnCodes error -match glob -result {*do not set enable_noisy_r}
+
+test sim-init-4 {a missing configuration fails} -body {
+    chimatch::sim::init_lines [file join $cases no_such_config.toml]
+} -returnCodes error -match glob -result {*no_such_config.toml is missing}
+
 # deck assembly
 test sim-deck-1 {the deck loads the corner's models and temperature before the bench} -body {
     set corner [chimatch::sim::corner fs_m20 signoff/lna.limits.toml]
@@ -50,6 +67,12 @@ test sim-run-1 {a tiny run gives its figure} -body {
     set result [chimatch::sim::run [file join $cases bench_divider.sp] [file join $cases tiny_netlist.spice] tt_27 $folder]
     format %.3f [dict get $result figures half_v]
 } -result 0.900
+
+test sim-run-1b {the run folder gets the project's .spiceinit} -body {
+    set folder [file join [scratch simrun1b] run]
+    chimatch::sim::run [file join $cases bench_divider.sp] [file join $cases tiny_netlist.spice] tt_27 $folder
+    string trim [read_file [file join $folder .spiceinit]]
+} -result {set enable_noisy_r}
 
 test sim-run-2 {a run that prints no figure fails} -body {
     set folder [scratch simrun2]

@@ -12,14 +12,14 @@ set tt [chimatch::lookup::load tt_27 $folder]
 set ss [chimatch::lookup::load ss_80 $folder]
 
 # one device alone at one bias, with the table's sign conventions
-proc single_op {corner flavour length vgs vds vsb {name op}} {
+proc single_op {corner flavour length vgs vds vsb {name op} {width 5.0}} {
     set kit [chimatch::require_kit sky130A]
     set sign [expr {[string match p* $flavour] ? -1 : 1}]
     set deck [list "* single device for the table tests" \
         ".lib $kit/libs.tech/combined/sky130.lib.spice [dict get $corner process]" \
         ".temp [dict get $corner temp]" \
         "vg g 0 [expr {$sign * $vgs}]" "vd d 0 [expr {$sign * $vds}]" "vb b 0 [expr {-$sign * $vsb}]" \
-        "x1 d g 0 b sky130_fd_pr__$flavour w=5.0 l=$length nf=1" ".control" "op"]
+        "x1 d g 0 b sky130_fd_pr__$flavour w=$width l=$length nf=1" ".control" "op"]
     foreach parameter {id gm gmbs gds cgg vth} {
         lappend deck "let p_$parameter = abs(@m.x1.msky130_fd_pr__$flavour\[$parameter\])" "print p_$parameter"
     }
@@ -50,6 +50,12 @@ test tables-build-1 {the small tables are written for both corners} -body {
 test tables-build-2 {the table header names every column with its unit} -body {
     join [lrange [split [lindex [split [read_file [file join $folder tt_27.tsv]] \n] 1] \t] 6 end]
 } -result {id[A] gm[S] gmb[S] gds[S] cgs[F] cgd[F] cgg[F] cdb[F] csb[F] vth[V] gmid[1/V] ft[Hz] d2id[A/V2] d3id[A/V3]}
+
+test tables-build-3 {each run folder holds the project's .spiceinit} -body {
+    lmap run {run_dc_tt_27 run_noise_ss_80} {
+        string trim [read_file [file join $folder $run .spiceinit]]
+    }
+} -result {{set enable_noisy_r} {set enable_noisy_r}}
 
 # rows against single-device runs
 set corners [chimatch::sim::corners]
@@ -97,6 +103,28 @@ test tables-vsb-1 {the VSB = 0.8 V rows give the threshold shift and gmb/gm of t
     set expected_ratio [expr {[dict get $back gmbs] / [dict get $back gm]}]
     list [near $shift $expected_shift 0.02] [near $ratio $expected_ratio 0.02] [expr {$shift > 0.1}]
 } -result {1 1 1}
+
+test tables-length-1 {a length between the grid lines agrees with a single-device .op within 10 %} -body {
+    set op [single_op [dict get $corners tt_27] nfet_01v8 0.3 0.8 0.9 0.0 length03]
+    set misses {}
+    foreach {column parameter} {gm gm id id} {
+        set value [chimatch::lookup::value $tt nfet_01v8 0.3 0.0 0.9 0.8 $column]
+        if {![near $value [dict get $op $parameter] 0.1]} {
+            lappend misses "$column $value against [dict get $op $parameter]"
+        }
+    }
+    set misses
+} -result {}
+
+test tables-vsb-2 {a lookup on the top VSB row at VGS = 0 gives the row's own value} -body {
+    set bylength [dict get $tt nfet_01v8 0.15]
+    set top [lindex [lsort -real [dict keys $bylength]] end]
+    set byvds [dict get $bylength $top]
+    set drain [lindex [dict keys $byvds] [lsearch -exact -real [dict keys $byvds] 0.9]]
+    lassign [dict get $byvds $drain] grid columns
+    set expected [lindex [dict get $columns cgg] [lsearch -exact -real $grid 0.0]]
+    expr {[chimatch::lookup::value $tt nfet_01v8 0.15 $top 0.9 0.0 cgg] == $expected}
+} -result 1
 
 # derivatives against separate runs at VGS - 2h .. VGS + 2h
 test tables-derivative-1 {d3id and d2id agree with finite differences of five separate .op runs} -body {
@@ -164,6 +192,10 @@ test tables-order-1 {the neighbours on an axis do not depend on the order of the
     }
 } -result {{0.25 0.5 0.2} {0.25 0.5 0.2}}
 
+test tables-order-2 {whole-number neighbours and value give a fractional weight} -body {
+    chimatch::lookup::bracket {5 40 0.5} 12 length um
+} -result {5 40 0.2}
+
 set synthetic {}
 foreach {vgs gmid} {0.1 9 0.2 12 0.3 8 0.4 14 0.5 10 0.6 6} {
     lappend synthetic [list nfet_01v8 0.15 5.0 0.0 0.9 $vgs 1e-6 [expr {$gmid * 1e-6}] 0 0 0 0 1e-15 0 0 0.4 $gmid 1e9 0 0]
@@ -177,7 +209,7 @@ test tables-order-2 {the inversion picks the crossing at the highest VGS, whatev
 test tables-noise-1 {the noise table has every device, length, gm/ID point and frequency} -body {
     set lines [lrange [split [string trim [read_file [file join $folder noise_tt_27.tsv]]] \n] 2 end]
     llength $lines
-} -result [expr {3 * 2 * 3}]
+} -result [expr {4 * 2 * 3}]
 
 test tables-noise-2 {flicker noise falls with frequency and the channel part is left over} -body {
     set rows {}
@@ -240,6 +272,19 @@ test tables-raw-4 {a missing ngspice output fails} -body {
     chimatch::tables::read_raw [file join $cases no_such_output.txt]
 } -returnCodes error -match glob -result {*no_such_output.txt is missing}
 
+test tables-raw-5 {an output without its number of points fails with the tool's message} -body {
+    set code [catch {chimatch::tables::read_raw [file join $cases raw_no_points.txt]} message options]
+    list $code [dict get $options -errorcode] [string match {*raw_no_points.txt gives no number of points} $message]
+} -result {1 CHIMATCH 1}
+
+test tables-column-1 {a vector of the output is read by name} -body {
+    chimatch::tables::column [chimatch::tables::read_raw [file join $cases raw_two_vectors.txt]] V(g)
+} -result {1.000000e-01 2.000000e-01}
+
+test tables-column-2 {a vector that ngspice did not write fails} -body {
+    chimatch::tables::column [chimatch::tables::read_raw [file join $cases raw_two_vectors.txt]] v(d)
+} -returnCodes error -result {the ngspice output has no vector v(d)}
+
 test tables-run-1 {a missing ngspice binary fails with its name} -body {
     with_env [list PATH [path_without ngspice]] {
         chimatch::tables::build -jobs 1 -corners tt_27 -config $small -folder [scratch tables_no_ngspice]
@@ -265,5 +310,62 @@ test tables-config-1 {a device list with a length that is not a number fails} -b
 test tables-config-2 {a device list without the noise points fails} -body {
     chimatch::tables::config [file join $cases devices_no_noise.tcl]
 } -returnCodes error -match glob -result {*does not set the array noise}
+
+# the small device list with one more line at its end
+proc small_variant {name line} {
+    set path [file join [scratch tables_$name] devices.tcl]
+    set handle [open $path w]
+    puts $handle [read_file $::small]
+    puts $handle $line
+    close $handle
+    return $path
+}
+
+test tables-config-3 {a narrow-finger device must carry the width of its name} -body {
+    chimatch::tables::config [small_variant width_name {set devices(nfet_01v8@2.width) 2.5}]
+} -returnCodes error -match glob -result {*nfet_01v8@2 must name its own finger width, not 2.5}
+
+test tables-config-4 {a resistor with one length fails} -body {
+    chimatch::tables::config [small_variant one_length {set resistors(res_high_po_5p73) 5}]
+} -returnCodes error -match glob -result {*resistors(res_high_po_5p73) needs at least two lengths}
+
+test tables-config-5 {a resistor without a fixed width fails} -body {
+    chimatch::tables::config [small_variant generic {set resistors(res_generic_po) {0.5 5}}]
+} -returnCodes error -match glob -result {*res_generic_po is not a kit poly resistor of fixed width}
+
+# resistor table
+test tables-resistor-1 {the table's resistance between its lengths agrees with a single .op within 1 %} -body {
+    set deck [list "* one resistor for the table tests" \
+        ".lib [chimatch::require_kit sky130A]/libs.tech/combined/sky130.lib.spice ss" ".temp 80" \
+        "vr r 0 0.1" "xr r 0 0 sky130_fd_pr__res_high_po_5p73 l=12 mult=1 m=1" \
+        ".control" "op" "let resistance = 0.1/abs(i(vr))" "print resistance" ".endc" ".end"]
+    set run [scratch tables_resistor]
+    set handle [open [file join $run deck.sp] w]
+    puts $handle [join $deck \n]
+    close $handle
+    set here [pwd]
+    cd $run
+    set output [exec ngspice -b deck.sp 2>@1]
+    cd $here
+    regexp {(?n)^resistance = (\S+)$} $output -> expected
+    set table [chimatch::lookup::resistors ss_80 $folder]
+    near [chimatch::lookup::resistance $table res_high_po_5p73 12] $expected 0.01
+} -result 1
+
+test tables-resistor-2 {a run log without a resistance fails} -body {
+    set log [file join [scratch tables_resistor_log] ngspice.out]
+    set handle [open $log w]
+    puts $handle "resistance0 = 1.2e+02"
+    close $handle
+    chimatch::tables::resistor_rows [chimatch::tables::config $small] $log
+} -returnCodes error -match glob -result {*no resistance of res_high_po_5p73 at l = 40}
+
+# narrow fingers
+test tables-narrow-1 {a 2 um finger row agrees with a single 2 um .op within 2 %, and the 5 um row does not} -body {
+    set op [single_op [dict get $corners tt_27] nfet_01v8 0.15 0.8 0.9 0.0 narrow 2.0]
+    set narrow [chimatch::lookup::value $tt nfet_01v8@2 0.15 0.0 0.9 0.8 id]
+    set scaled [expr {0.4 * [chimatch::lookup::value $tt nfet_01v8 0.15 0.0 0.9 0.8 id]}]
+    list [near $narrow [dict get $op id] 0.02] [near $scaled [dict get $op id] 0.05]
+} -result {1 0}
 
 cleanupTests

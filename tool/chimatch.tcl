@@ -83,6 +83,8 @@ source [file join [file dirname [info script]] noisefactor.tcl]
 source [file join [file dirname [info script]] inductor.tcl]
 source [file join [file dirname [info script]] dcpoint.tcl]
 source [file join [file dirname [info script]] split.tcl]
+source [file join [file dirname [info script]] predict.tcl]
+source [file join [file dirname [info script]] check.tcl]
 source [file join [file dirname [info script]] cli.tcl]
 
 package provide chimatch 0.1

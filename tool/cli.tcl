@@ -5,10 +5,14 @@ commands:
   sizes ?file?        print the device sizes (default design/sizes.tcl)
   doctor ?-kit name?  check the tools, the kit and the sizes file
   tables ?--jobs n? ?--corners names? ?--kit name?
-                      device and noise tables of every corner into build/tables/
+                      device, noise and resistor tables of every corner into build/tables/
   size                not built yet
-  predict             not built yet
-  check               not built yet
+  predict ?--corner name?
+                      operating point of every transistor from the tables and the sizes,
+                      into build/predict/
+  check ?--corner name? ?--netlist file?
+                      the prediction against .op, held against the tolerances and
+                      against the predict: rows of signoff/pending
   op ?--corner name? ?--netlist file?
                       operating point of every transistor into build/op/
   sim bench ?--corner name? ?--netlist file?
@@ -36,7 +40,13 @@ proc ::chimatch::main {arguments} {
             tables {
                 return [cli::tables {*}$rest]
             }
-            size - predict - check {
+            predict {
+                return [cli::predict {*}$rest]
+            }
+            check {
+                return [cli::check {*}$rest]
+            }
+            size {
                 fail "$command is not built yet"
             }
             help - -help - --help {
@@ -174,5 +184,35 @@ proc ::chimatch::cli::tables {args} {
         -corners [split [dict get $options corners] ,] -kit [dict get $options kit]]
     puts "tables written to [::chimatch::tables::folder]"
     puts [format "seconds = %.1f" $seconds]
+    return 0
+}
+
+proc ::chimatch::cli::predict {args} {
+    set options [options $args [dict create corner tt_27]]
+    set corner [dict get $options corner]
+    set prediction [::chimatch::predict::block $corner]
+    set path [::chimatch::predict::write $prediction [file join [::chimatch::predict::folder] $corner.tsv]]
+    puts [::chimatch::predict::summary $prediction]
+    puts "written to $path"
+    return 0
+}
+
+proc ::chimatch::cli::check {args} {
+    set root $::chimatch::root
+    set options [options $args [dict create corner tt_27 \
+        netlist [file join $root build netlist chimatch_lna.spice]]]
+    set corner [dict get $options corner]
+    set result [::chimatch::check::run $corner netlist [dict get $options netlist]]
+    set text [::chimatch::check::report $result]
+    set path [file join $root build check [dict get $result corner]_[dict get $result view].txt]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    puts $text
+    set errors [llength [dict get $result errors]]
+    if {$errors} {
+        ::chimatch::fail "check: $errors figure(s) disagree with signoff/pending"
+    }
     return 0
 }

@@ -15,6 +15,9 @@ proc ::chimatch::dcpoint::devices {table sizes} {
             }
         }
         set flavour [dict get $sizes $device.model]
+        if {[dict exists $sizes $device.wf]} {
+            set flavour [::chimatch::lookup::device $table $flavour [dict get $sizes $device.wf]]
+        }
         set fingers [expr {double([dict get $sizes $device.w]) / [::chimatch::lookup::width $table $flavour]}]
         dict set result $device [list $flavour [dict get $sizes $device.l] $fingers]
     }

@@ -86,6 +86,20 @@ proc ::chimatch::lookup::width {table flavour} {
     return [dict get $table {} width $flavour]
 }
 
+# the table device of a flavour drawn in fingers of a width: its own table where
+# the device list gives one (nfet_01v8@2), otherwise the flavour's default fingers
+proc ::chimatch::lookup::device {table flavour finger} {
+    if {![dict exists $table {} width $flavour]} {
+        ::chimatch::fail "the table has no $flavour"
+    }
+    dict for {name width} [dict get $table {} width] {
+        if {[string match $flavour@* $name] && abs($width - $finger) < 1e-9} {
+            return $name
+        }
+    }
+    return $flavour
+}
+
 # neighbours of value on an axis and the weight of the upper one; never extrapolates
 proc ::chimatch::lookup::bracket {axis value what unit} {
     if {![string is double -strict $value]} {
@@ -105,7 +119,7 @@ proc ::chimatch::lookup::bracket {axis value what unit} {
         set upper [lindex $sorted $k]
         if {$value <= $upper + $slack || $k == [llength $sorted] - 1} {
             set lower [lindex $sorted [expr {$k - 1}]]
-            set weight [expr {($value - $lower) / ($upper - $lower)}]
+            set weight [expr {double($value - $lower) / ($upper - $lower)}]
             return [list $lower $upper [expr {min(1.0, max(0.0, $weight))}]]
         }
     }
@@ -239,4 +253,58 @@ proc ::chimatch::lookup::at_gmid {table flavour length vsb vds gmid column} {
 proc ::chimatch::lookup::density {table flavour length vsb vds gmid} {
     set id [at_gmid $table $flavour $length $vsb $vds $gmid id]
     return [expr {$id / [width $table $flavour]}]
+}
+
+# resistor table of one corner as model -> {length resistance ...}, in rising length
+proc ::chimatch::lookup::resistors {corner {folder {}}} {
+    variable loaded
+    if {$folder eq {}} {
+        set folder [::chimatch::tables::folder]
+    }
+    set path [file join $folder resistors_$corner.tsv]
+    if {[info exists loaded($path)]} {
+        return $loaded($path)
+    }
+    if {![file readable $path]} {
+        ::chimatch::fail "no resistor table for corner $corner ($path); run chimatch tables"
+    }
+    set lines [split [string trim [::chimatch::read_text $path]] \n]
+    if {[string index [lindex $lines 0] 0] ne "#" || [split [lindex $lines 1] \t] ne [::chimatch::tables::resistor_header]} {
+        ::chimatch::fail "$path does not start with the resistor table header"
+    }
+    set rows [dict create]
+    set number 2
+    foreach line [lrange $lines 2 end] {
+        incr number
+        set fields [split $line \t]
+        lassign $fields model length resistance
+        if {[llength $fields] != 3 || ![string is double -strict $length] || ![string is double -strict $resistance]
+                || $length <= 0 || $resistance <= 0} {
+            ::chimatch::fail "$path line $number: cannot read '$line'"
+        }
+        dict lappend rows $model [list $length $resistance]
+    }
+    set table [dict create]
+    dict for {model points} $rows {
+        if {[llength $points] < 2} {
+            ::chimatch::fail "$path: $model has fewer than two lengths"
+        }
+        dict set table $model [concat {*}[lsort -real -index 0 $points]]
+    }
+    set loaded($path) $table
+    return $table
+}
+
+# a poly resistor is linear in its length, ends included, so the table is
+# interpolated along length and never extrapolated
+proc ::chimatch::lookup::resistance {table model length} {
+    if {![dict exists $table $model]} {
+        ::chimatch::fail "the resistor table has no $model"
+    }
+    set points [dict get $table $model]
+    set lengths [lmap {length_value unused} $points {set length_value}]
+    lassign [bracket $lengths $length "length of $model" um] l0 l1 weight
+    set r0 [dict get $points $l0]
+    set r1 [dict get $points $l1]
+    return [expr {$r0 + ($r1 - $r0) * $weight}]
 }

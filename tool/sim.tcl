@@ -1,10 +1,11 @@
-namespace eval ::chimatch::sim {}
+namespace eval ::chimatch::sim {
+    variable init
+}
 
-# corners from the locked limits file, read by Python's TOML reader
-proc ::chimatch::sim::corners {{path ""}} {
-    if {$path eq ""} {set path [file join $::chimatch::root signoff lna.limits.toml]}
+# a TOML file as a Tcl dict, read by Python's TOML reader
+proc ::chimatch::sim::toml {path} {
     if {![file readable $path]} {
-        ::chimatch::fail "limits file $path is missing"
+        ::chimatch::fail "$path is missing"
     }
     set python [::chimatch::require_tool python3]
     set script {import json, sys, tomllib; print(json.dumps(tomllib.load(open(sys.argv[1], "rb"))))}
@@ -12,7 +13,16 @@ proc ::chimatch::sim::corners {{path ""}} {
         ::chimatch::fail "cannot read $path as TOML: [lindex [split $text \n] end]"
     }
     package require json
-    set data [::json::json2dict $text]
+    return [::json::json2dict $text]
+}
+
+# corners from the locked limits file
+proc ::chimatch::sim::corners {{path ""}} {
+    if {$path eq ""} {set path [file join $::chimatch::root signoff lna.limits.toml]}
+    if {![file readable $path]} {
+        ::chimatch::fail "limits file $path is missing"
+    }
+    set data [toml $path]
     if {![dict exists $data corner] || [llength [dict get $data corner]] == 0} {
         ::chimatch::fail "no corner in $path"
     }
@@ -39,6 +49,32 @@ proc ::chimatch::sim::corner {name {path ""}} {
         ::chimatch::fail "unknown corner $name (known: [dict keys $corners])"
     }
     return [dict get $corners $name]
+}
+
+# .spiceinit lines of the sign-off configuration, which every run of the project shares;
+# without enable_noisy_r the body of res_xhigh_po is noiseless in .noise
+proc ::chimatch::sim::init_lines {{path ""}} {
+    variable init
+    if {$path eq ""} {set path [file join $::chimatch::root signoff lna.toml]}
+    if {[info exists init($path)]} {
+        return $init($path)
+    }
+    set data [toml $path]
+    if {![dict exists $data spice init]} {
+        ::chimatch::fail "$path has no \[spice\] init lines"
+    }
+    set lines [dict get $data spice init]
+    if {"set enable_noisy_r" ni $lines} {
+        ::chimatch::fail "the \[spice\] init lines of $path do not set enable_noisy_r"
+    }
+    set init($path) $lines
+    return $lines
+}
+
+proc ::chimatch::sim::spiceinit {folder} {
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle [join [init_lines] \n]
+    close $handle
 }
 
 # deck text: models and corner first, then the netlist and the bench body
@@ -73,6 +109,7 @@ proc ::chimatch::sim::run {benchfile netlist cornername folder} {
     ::chimatch::require_tool ngspice
     set corner [corner $cornername]
     file mkdir $folder
+    spiceinit $folder
     set deckfile [file join $folder [file rootname [file tail $benchfile]].sp]
     set handle [open $deckfile w]
     puts $handle [deck $benchfile $netlist $corner]

@@ -30,6 +30,7 @@ proc ::chimatch::tables::config {{path {}}} {
             }
             dict set result $name [$child eval [list array get $name]]
         }
+        dict set result resistors [$child eval {array get resistors}]
         set result
     } result]
     interp delete $child
@@ -40,9 +41,15 @@ proc ::chimatch::tables::config {{path {}}} {
     set devices [dict get $result devices]
     set found {}
     dict for {key value} $devices {
-        lassign [split $key .] flavour field
-        if {![dict exists $flavours $flavour]} {
+        set field [lindex [split $key .] end]
+        set flavour [string range $key 0 end-[expr {[string length $field] + 1}]]
+        if {![dict exists $flavours [model $flavour]]} {
             ::chimatch::fail "$path: unknown device $flavour"
+        }
+        if {[regexp {@(.*)$} $flavour -> suffix] && $field eq "width"
+                && (![regexp {^\d+(p\d+)?$} $suffix] || ![string is double -strict $value]
+                    || abs([string map {p .} $suffix] - $value) > 1e-9)} {
+            ::chimatch::fail "$path: $flavour must name its own finger width, not $value"
         }
         if {$field ni {width lengths}} {
             ::chimatch::fail "$path: unknown field $key"
@@ -74,7 +81,61 @@ proc ::chimatch::tables::config {{path {}}} {
             ::chimatch::fail "$path: noise($key) is missing"
         }
     }
+    dict for {model lengths} [dict get $result resistors] {
+        if {![regexp {^res_x?high_po_\d+p\d+$} $model]} {
+            ::chimatch::fail "$path: $model is not a kit poly resistor of fixed width"
+        }
+        if {[llength $lengths] < 2} {
+            ::chimatch::fail "$path: resistors($model) needs at least two lengths"
+        }
+        foreach number $lengths {
+            if {![string is double -strict $number] || $number <= 0} {
+                ::chimatch::fail "$path: resistors($model) holds '$number', not a positive number"
+            }
+        }
+    }
     return $result
+}
+
+# one operating point of each listed resistor length, 0.1 V across it
+proc ::chimatch::tables::resistor_deck {config corner} {
+    set kit [::chimatch::require_kit $::chimatch::kit]
+    set lines [list "* chimatch resistor table, corner [dict get $corner name]" \
+        ".lib $kit/libs.tech/combined/sky130.lib.spice [dict get $corner process]" \
+        ".temp [dict get $corner temp]"]
+    set prints {}
+    set index 0
+    foreach model [lsort [dict keys [dict get $config resistors]]] {
+        foreach length [dict get $config resistors $model] {
+            lappend lines "vr$index r$index 0 0.1" \
+                "xr$index r$index 0 0 sky130_fd_pr__$model l=$length mult=1 m=1"
+            lappend prints "let resistance$index = 0.1/abs(i(vr$index))" "print resistance$index"
+            incr index
+        }
+    }
+    lappend lines ".control" "op" {*}$prints ".endc" ".end"
+    return [join $lines \n]
+}
+
+proc ::chimatch::tables::resistor_header {} {
+    return [list model {l[um]} {r[ohm]}]
+}
+
+proc ::chimatch::tables::resistor_rows {config logfile} {
+    set log [::chimatch::read_text $logfile]
+    set rows {}
+    set index 0
+    foreach model [lsort [dict keys [dict get $config resistors]]] {
+        foreach length [dict get $config resistors $model] {
+            if {![regexp -line "^resistance$index = (\\S+)\$" $log -> value]
+                    || ![string is double -strict $value] || $value <= 0} {
+                ::chimatch::fail "$logfile: no resistance of $model at l = $length"
+            }
+            lappend rows [list $model $length [format %.6g $value]]
+            incr index
+        }
+    }
+    return $rows
 }
 
 # devices of one table run: name flavour length vsb
@@ -82,23 +143,35 @@ proc ::chimatch::tables::instances {config} {
     variable flavours
     set devices [dict get $config devices]
     set list {}
+    set kindex 0
     foreach {flavour code} $flavours {
-        if {![dict exists $devices $flavour.lengths]} continue
-        set lindex 0
-        foreach length [dict get $devices $flavour.lengths] {
-            set bindex 0
-            foreach vsb [dict get $config grid vsb] {
-                lappend list [list x${code}${lindex}_$bindex $flavour $length $vsb]
-                incr bindex
+        foreach key [lsort [dict keys $devices $flavour*.lengths]] {
+            set name [string range $key 0 end-8]
+            if {[model $name] ne $flavour} continue
+            set lindex 0
+            foreach length [dict get $devices $key] {
+                set bindex 0
+                foreach vsb [dict get $config grid vsb] {
+                    lappend list [list x${code}${kindex}l${lindex}_$bindex $name $length $vsb]
+                    incr bindex
+                }
+                incr lindex
             }
-            incr lindex
+            incr kindex
         }
     }
     return $list
 }
 
+# a table device is a flavour at its default finger width, or flavour@width
+# (nfet_01v8@2) for another finger width, because narrow fingers carry less
+# current per um than the default ones
+proc ::chimatch::tables::model {name} {
+    return [lindex [split $name @] 0]
+}
+
 proc ::chimatch::tables::model_path {name flavour} {
-    return "@m.$name.msky130_fd_pr__$flavour"
+    return "@m.$name.msky130_fd_pr__[model $flavour]"
 }
 
 # one DC sweep of every device at one corner; pfet voltages are mirrored
@@ -122,9 +195,9 @@ proc ::chimatch::tables::dc_deck {config corner} {
         set width [dict get $config devices $flavour.width]
         set bindex [lindex [split $name _] end]
         if {[string match p* $flavour]} {
-            lappend lines "$name dp gp 0 bp$bindex sky130_fd_pr__$flavour w=$width l=$length nf=1"
+            lappend lines "$name dp gp 0 bp$bindex sky130_fd_pr__[model $flavour] w=$width l=$length nf=1"
         } else {
-            lappend lines "$name d g 0 bn$bindex sky130_fd_pr__$flavour w=$width l=$length nf=1"
+            lappend lines "$name d g 0 bn$bindex sky130_fd_pr__[model $flavour] w=$width l=$length nf=1"
         }
         foreach parameter $parameters {
             lappend saves "[model_path $name $flavour]\[$parameter\]"
@@ -156,8 +229,11 @@ proc ::chimatch::tables::read_raw {path} {
         if {[regexp {^No\. Points:\s*(\d+)} $line -> points]} continue
         if {$line eq "Variables:"} break
     }
-    if {$count <= 0 || $points <= 0 || $index >= $total} {
+    if {$count <= 0 || $index >= $total} {
         ::chimatch::fail "$path has no variable list"
+    }
+    if {$points <= 0} {
+        ::chimatch::fail "$path gives no number of points"
     }
     set names {}
     for {set k 0} {$k < $count} {incr k} {
@@ -313,7 +389,7 @@ proc ::chimatch::tables::noise_deck {config corner biases} {
             "vdrain$index s$index 0 [expr {$sign * $vds}]" \
             "vmeter$index s$index d$index 0" \
             "hout$index o$index 0 vmeter$index 1" \
-            "$name d$index g$index 0 0 sky130_fd_pr__$flavour w=$width l=$length nf=1"
+            "$name d$index g$index 0 0 sky130_fd_pr__[model $flavour] w=$width l=$length nf=1"
         set device [string range [model_path $name $flavour] 1 end]
         # the spectrum is the plot before the integrated one that noise leaves current
         lappend analyses "noise v(o$index) vgate$index lin $count $first $last 1" "setplot previous"
@@ -359,6 +435,17 @@ proc ::chimatch::tables::noise_results {logfile count pairs} {
     return $results
 }
 
+# a fresh run folder holding one deck
+proc ::chimatch::tables::deck_file {folder name text} {
+    file delete -force $folder
+    file mkdir $folder
+    set deckfile [file join $folder $name]
+    set handle [open $deckfile w]
+    puts $handle $text
+    close $handle
+    return $deckfile
+}
+
 # runs ngspice decks, at most jobs at once, each in its own folder
 proc ::chimatch::tables::run_decks {runs jobs} {
     variable pending
@@ -378,6 +465,7 @@ proc ::chimatch::tables::run_decks {runs jobs} {
             lassign $run deckfile
             set folder [file dirname $deckfile]
             set log [file join $folder ngspice.out]
+            ::chimatch::sim::spiceinit $folder
             set here [pwd]
             cd $folder
             set pipe [open [list | $ngspice -b [file tail $deckfile] 2>@1] r]
@@ -473,14 +561,11 @@ proc ::chimatch::tables::build {args} {
         if {![dict exists $corners $name]} {
             ::chimatch::fail "unknown corner $name (known: [dict keys $corners])"
         }
-        set folder [file join $out run_dc_$name]
-        file delete -force $folder
-        file mkdir $folder
-        set deckfile [file join $folder dc.sp]
-        set handle [open $deckfile w]
-        puts $handle [dc_deck $config [dict get $corners $name]]
-        close $handle
-        lappend runs [list $deckfile]
+        lappend runs [list [deck_file [file join $out run_dc_$name] dc.sp [dc_deck $config [dict get $corners $name]]]]
+        if {[dict size [dict get $config resistors]]} {
+            lappend runs [list [deck_file [file join $out run_resistors_$name] resistors.sp \
+                [resistor_deck $config [dict get $corners $name]]]]
+        }
     }
     set started [clock milliseconds]
     run_decks $runs [dict get $options jobs]
@@ -496,7 +581,7 @@ proc ::chimatch::tables::build {args} {
         set table [::chimatch::lookup::from_rows $rows]
         set biases {}
         foreach key [lsort [dict keys [dict get $config devices] *.lengths]] {
-            set flavour [lindex [split $key .] 0]
+            set flavour [string range $key 0 end-8]
             foreach length [dict get $config devices $key] {
                 foreach gmid [dict get $config noise gmid] {
                     set point [list $flavour $length 0.0 [dict get $config noise vds]]
@@ -508,14 +593,7 @@ proc ::chimatch::tables::build {args} {
             }
         }
         set biasing($name) $biases
-        set folder [file join $out run_noise_$name]
-        file delete -force $folder
-        file mkdir $folder
-        set deckfile [file join $folder noise.sp]
-        set handle [open $deckfile w]
-        puts $handle [noise_deck $config $corner $biases]
-        close $handle
-        lappend noise_runs [list $deckfile]
+        lappend noise_runs [list [deck_file [file join $out run_noise_$name] noise.sp [noise_deck $config $corner $biases]]]
     }
     run_decks $noise_runs [dict get $options jobs]
 
@@ -526,6 +604,11 @@ proc ::chimatch::tables::build {args} {
         set title "chimatch noise table, corner $name ([dict get $corner process], [dict get $corner temp] C), written by chimatch tables"
         write_table [file join $out noise_$name.tsv] $title [noise_header] \
             [noise_rows $config $corner $biasing($name) $results]
+        if {[dict size [dict get $config resistors]]} {
+            set title "chimatch resistor table, corner $name ([dict get $corner process], [dict get $corner temp] C), written by chimatch tables"
+            write_table [file join $out resistors_$name.tsv] $title [resistor_header] \
+                [resistor_rows $config [file join $out run_resistors_$name ngspice.out]]
+        }
     }
     return [expr {([clock milliseconds] - $started) / 1000.0}]
 }

@@ -4,6 +4,8 @@ array set devices {
     nfet_01v8.lengths {0.15 0.5}
     pfet_01v8.width   5.0
     pfet_01v8.lengths {0.15}
+    nfet_01v8@2.width   2.0
+    nfet_01v8@2.lengths {0.15}
 }
 
 array set grid {
@@ -16,4 +18,8 @@ array set noise {
     gmid        {8 11}
     vds         0.9
     frequencies {1e8 2e8 1e9}
+}
+
+array set resistors {
+    res_high_po_5p73 {0.5 40}
 }

@@ -1,0 +1,4 @@
+name = "lna"
+
+[library]
+cells = ["chimatch_lna"]

@@ -1,0 +1,4 @@
+name = "lna"
+
+[spice]
+init = ["set num_threads=1"]

@@ -1,0 +1,1 @@
+* no block: the resistor noise bench instantiates the kit's resistors itself

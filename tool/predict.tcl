@@ -1,0 +1,254 @@
+namespace eval ::chimatch::predict {
+    variable columns {id gm gmb gds cgg cgs cgd cdb csb}
+    variable transistors {MREFN MREFP M1 M12 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 MDEC}
+    variable nets {vbn vbp g2 in s12 d2 d3 out}
+    # resistors that carry no DC current: the gate lines, the self-bias of M3
+    # and the damping resistor of the decoupling device
+    variable idle {R4 R7 R8 RFN RFP RDAMP}
+}
+
+proc ::chimatch::predict::folder {} {
+    return [file join $::chimatch::root build predict]
+}
+
+# flavour, length and width in table fingers of one transistor of the sizes
+proc ::chimatch::predict::device {table sizes name} {
+    foreach field {model l w wf} {
+        if {![dict exists $sizes $name.$field]} {
+            ::chimatch::fail "predict: the sizes have no $name.$field"
+        }
+    }
+    set flavour [::chimatch::lookup::device $table [dict get $sizes $name.model] [dict get $sizes $name.wf]]
+    set fingers [expr {double([dict get $sizes $name.w]) / [::chimatch::lookup::width $table $flavour]}]
+    return [list $flavour [dict get $sizes $name.l] $fingers]
+}
+
+# a device below threshold or without drain voltage counts as off
+proc ::chimatch::predict::current {table device vsb vds vgs} {
+    lassign $device flavour length fingers
+    if {$vds <= 0 || $vgs <= 0} {
+        return 0.0
+    }
+    return [expr {$fingers * [::chimatch::lookup::value $table $flavour $length $vsb $vds $vgs id]}]
+}
+
+proc ::chimatch::predict::resistor {resistors sizes name} {
+    foreach field {model l} {
+        if {![dict exists $sizes $name.$field]} {
+            ::chimatch::fail "predict: the sizes have no $name.$field"
+        }
+    }
+    return [::chimatch::lookup::resistance $resistors [dict get $sizes $name.model] [dict get $sizes $name.l]]
+}
+
+# residuals, each falling or rising through its root
+proc ::chimatch::predict::reference_n {table device vdd r v} {
+    expr {($vdd - $v) / $r - [current $table $device 0.0 $v $v]}
+}
+
+proc ::chimatch::predict::reference_p {table device vdd r vsg} {
+    expr {($vdd - $vsg) / $r - [current $table $device 0.0 $vsg $vsg]}
+}
+
+proc ::chimatch::predict::loaded_drain {table device vdd r vgs v} {
+    expr {($vdd - $v) / $r - [current $table $device 0.0 $v $vgs]}
+}
+
+proc ::chimatch::predict::degenerated {table device r vg vd vs} {
+    expr {$vs / $r - [current $table $device $vs [expr {$vd - $vs}] [expr {$vg - $vs}]]}
+}
+
+proc ::chimatch::predict::common_gate {table device vdd r vg vs vd} {
+    expr {($vdd - $vd) / $r - [current $table $device $vs [expr {$vd - $vs}] [expr {$vg - $vs}]]}
+}
+
+# M12 sinks what M2 passes: the source of M12 and the drain of M2 are solved at each V(in)
+proc ::chimatch::predict::input_node {table m2 m12 vdd r3 r12 vbn vg2 vin} {
+    set i12 [sink_current $table $m12 $r12 $vbn $vin]
+    set i2 [cg_current $table $m2 $vdd $r3 $vg2 $vin]
+    expr {$i2 - $i12}
+}
+
+proc ::chimatch::predict::sink_current {table m12 r12 vbn vin} {
+    set top [expr {min($vin, $vbn, [::chimatch::dcpoint::top_vsb $table [lindex $m12 0]])}]
+    set vs12 [::chimatch::dcpoint::bisect [list [namespace current]::degenerated $table $m12 $r12 $vbn $vin] \
+        0.0 $top "V(s12) of M12"]
+    return [expr {$vs12 / $r12}]
+}
+
+proc ::chimatch::predict::cg_current {table m2 vdd r3 vg2 vin} {
+    set vd2 [::chimatch::dcpoint::bisect [list [namespace current]::common_gate $table $m2 $vdd $r3 $vg2 $vin] \
+        $vin $vdd "V(d2) of M2"]
+    return [expr {($vdd - $vd2) / $r3}]
+}
+
+proc ::chimatch::predict::output_node {table m5 m6 vdd vd2 vd3 vout} {
+    set i6 [current $table $m6 $vout [expr {$vdd - $vout}] [expr {$vd2 - $vout}]]
+    set i5 [current $table $m5 0.0 $vout $vd3]
+    expr {$i6 - $i5}
+}
+
+# terminal voltages of each transistor as {vsb vds vgs}, magnitudes for the pfet
+proc ::chimatch::predict::solve {table resistors sizes vdd} {
+    variable transistors
+    foreach name $transistors {
+        if {$name ne "MDEC"} {
+            set device($name) [device $table $sizes $name]
+        }
+    }
+    foreach name {RREFN RREFP R1 R3 R12 R5 R6} {
+        set r($name) [resistor $resistors $sizes $name]
+    }
+    set space [namespace current]
+
+    # bias references
+    set vbn [::chimatch::dcpoint::bisect [list ${space}::reference_n $table $device(MREFN) $vdd $r(RREFN)] \
+        0.0 $vdd "V(vbn) of MREFN"]
+    set vsgp [::chimatch::dcpoint::bisect [list ${space}::reference_p $table $device(MREFP) $vdd $r(RREFP)] \
+        0.0 $vdd "VSG of MREFP"]
+    set vbp [expr {$vdd - $vsgp}]
+
+    # boost device and input node
+    set vg2 [::chimatch::dcpoint::bisect [list ${space}::loaded_drain $table $device(M1) $vdd $r(R1) $vbn] \
+        0.0 $vdd "V(g2) of M1"]
+    set top [expr {min($vg2, [::chimatch::dcpoint::top_vsb $table [lindex $device(M2) 0]])}]
+    set vin [::chimatch::dcpoint::bisect \
+        [list ${space}::input_node $table $device(M2) $device(M12) $vdd $r(R3) $r(R12) $vbn $vg2] 0.0 $top "V(in)"]
+    set i12 [sink_current $table $device(M12) $r(R12) $vbn $vin]
+    set vs12 [expr {$i12 * $r(R12)}]
+    set vd2 [expr {$vdd - [cg_current $table $device(M2) $vdd $r(R3) $vg2 $vin] * $r(R3)}]
+
+    # d3 with the active inductor's port, then the output node
+    set d3 [::chimatch::dcpoint::solve $table $sizes vdd $vdd vbp $vbp r5 $r(R5) r6 $r(R6) \
+        vout [expr {$vdd / 2}] low 0.0 high $vdd]
+    set vd3 [dict get $d3 vd3]
+    set top [expr {min($vd2, [::chimatch::dcpoint::top_vsb $table [lindex $device(M6) 0]])}]
+    set vout [::chimatch::dcpoint::bisect [list ${space}::output_node $table $device(M5) $device(M6) $vdd $vd2 $vd3] \
+        0.0 $top "V(out)"]
+
+    set vx [dict get $d3 vx]
+    set vy [dict get $d3 vy]
+    set vz [dict get $d3 vz]
+    set vs9 [dict get $d3 vs9]
+    set vsg7 [expr {$vdd - $vx}]
+    set bias [dict create \
+        MREFN [list 0.0 $vbn $vbn] \
+        MREFP [list 0.0 $vsgp $vsgp] \
+        M1 [list 0.0 $vg2 $vbn] \
+        M12 [list $vs12 [expr {$vin - $vs12}] [expr {$vbn - $vs12}]] \
+        M2 [list $vin [expr {$vd2 - $vin}] [expr {$vg2 - $vin}]] \
+        M3 [list 0.0 $vd3 $vd3] \
+        M4 [list 0.0 [expr {$vdd - $vd3}] $vsgp] \
+        M5 [list 0.0 $vout $vd3] \
+        M6 [list $vout [expr {$vdd - $vout}] [expr {$vd2 - $vout}]] \
+        M7 [list 0.0 $vsg7 $vsg7] \
+        M8 [list 0.0 $vx $vd3] \
+        M9 [list $vs9 [expr {$vd3 - $vs9}] [expr {$vy - $vs9}]] \
+        M10 [list 0.0 [expr {$vdd - $vy}] $vsg7] \
+        M11 [list 0.0 $vz $vz]]
+    set nets [dict create vbn $vbn vbp $vbp g2 $vg2 in $vin s12 $vs12 d2 $vd2 d3 $vd3 out $vout]
+    return [dict create bias $bias nets $nets devices [array get device] resistors [array get r]]
+}
+
+# every transistor's operating point from the tables, the nets and the supply current
+proc ::chimatch::predict::block {corner args} {
+    variable columns
+    variable idle
+    set options [dict merge [dict create tables [::chimatch::tables::folder] sizes {}] $args]
+    set vdd [dict get [::chimatch::sim::corner $corner] vdd]
+    set table [::chimatch::lookup::load $corner [dict get $options tables]]
+    set resistors [::chimatch::lookup::resistors $corner [dict get $options tables]]
+    set sizes [::chimatch::sizes::load [dict get $options sizes]]
+    foreach name $idle {
+        if {![dict exists $sizes $name.model]} {
+            ::chimatch::fail "predict: the sizes have no $name.model"
+        }
+    }
+
+    set solution [solve $table $resistors $sizes $vdd]
+    set records [dict create]
+    dict for {name terminals} [dict get $solution bias] {
+        lassign $terminals vsb vds vgs
+        lassign [dict get $solution devices $name] flavour length fingers
+        set record [dict create model $flavour fingers $fingers vgs $vgs vds $vds vsb $vsb]
+        foreach column $columns {
+            if {$column eq "id"} {
+                set value [current $table [dict get $solution devices $name] $vsb $vds $vgs]
+            } else {
+                set value [expr {$fingers * [::chimatch::lookup::value $table $flavour $length $vsb $vds $vgs $column]}]
+            }
+            dict set record $column $value
+        }
+        dict set records $name $record
+    }
+    # the decoupling device has no drain-source voltage and carries no current
+    set record [dict create model [dict get $sizes MDEC.model] fingers nan vgs $vdd vds 0.0 vsb 0.0]
+    foreach column $columns {
+        dict set record $column [if {$column in {id gm gmb gds}} {string cat 0.0} else {string cat nan}]
+    }
+    dict set records MDEC $record
+
+    set nets [dict get $solution nets]
+    set r [dict get $solution resistors]
+    set idd [expr {($vdd - [dict get $nets vbn]) / [dict get $r RREFN]}]
+    foreach name {MREFP M1 M2 M4 M6 M7 M10} {
+        set idd [expr {$idd + [dict get $records $name id]}]
+    }
+    return [dict create corner $corner vdd $vdd transistors $records nets $nets idd $idd]
+}
+
+# tab-separated prediction in the units of the .op table
+proc ::chimatch::predict::write {prediction path} {
+    variable columns
+    set scales {id 1e6 gm 1e3 gmb 1e3 gds 1e3 cgg 1e15 cgs 1e15 cgd 1e15 cdb 1e15 csb 1e15}
+    set header {device model fingers vgs_v vds_v vsb_v id_ua gm_ms gmb_ms gds_ms cgg_ff cgs_ff cgd_ff cdb_ff csb_ff}
+    set lines [list "# chimatch prediction, corner [dict get $prediction corner], written by chimatch predict" \
+        [join $header \t]]
+    dict for {name record} [dict get $prediction transistors] {
+        set row [list $name [dict get $record model] [number [dict get $record fingers]]]
+        foreach field {vgs vds vsb} {
+            lappend row [format %.4f [dict get $record $field]]
+        }
+        foreach column $columns {
+            set value [dict get $record $column]
+            if {$value ne "nan"} {
+                set value [number [expr {$value * [dict get $scales $column]}]]
+            }
+            lappend row $value
+        }
+        lappend lines [join $row \t]
+    }
+    dict for {net volts} [dict get $prediction nets] {
+        lappend lines [format "net %s\t%.4f V" $net $volts]
+    }
+    lappend lines [format "supply current\t%.4g mA" [expr {[dict get $prediction idd] * 1e3}]]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
+proc ::chimatch::predict::number {value} {
+    if {$value eq "nan"} {return nan}
+    return [format %.4g $value]
+}
+
+# short table for the terminal
+proc ::chimatch::predict::summary {prediction} {
+    set lines [list [format "%-6s %9s %7s %7s %8s %7s" device id_ua vgs_v vds_v gm_ms gm/id]]
+    dict for {name record} [dict get $prediction transistors] {
+        set id [dict get $record id]
+        set gm [dict get $record gm]
+        set ratio [expr {$id > 0 ? [format %.1f [expr {$gm / $id}]] : "-"}]
+        lappend lines [format "%-6s %9.1f %7.3f %7.3f %8.3f %7s" $name [expr {$id * 1e6}] \
+            [dict get $record vgs] [dict get $record vds] [expr {$gm * 1e3}] $ratio]
+    }
+    set nets {}
+    dict for {net volts} [dict get $prediction nets] {
+        lappend nets [format "%s %.3f" $net $volts]
+    }
+    lappend lines "nets (V): [join $nets {, }]"
+    lappend lines [format "supply current %.3f mA" [expr {[dict get $prediction idd] * 1e3}]]
+    return [join $lines \n]
+}
