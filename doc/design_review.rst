@@ -210,8 +210,8 @@ The first cut was run at tt_27, ss_80 and ff_m20 on its schematic with the packa
      - tests/kitnoise.test (each resistor model of the block within 10 % of 4kTR through the tool's run path)
      - fixed, the first cut's NF moves by 0.002 dB
    * - 19
-     - the schematic's multi-finger instances carry up to 1.72 times the current of the separate fingers that the layout draws (M1 at ff_m20), so schematic figures differ from extracted ones
+     - a schematic instance with nf fingers carries more current than the separate fingers that the layout draws (an nf = 4, 8 um nfet_01v8 carries 1.25 times four 2 um fingers at tt_27 and 1.72 times at ff_m20), so schematic figures differ from extracted ones
      - high
      - the tables carry each finger width that the block draws, and the prediction is held against the extracted block as well as the schematic
-     - ``chimatch check`` at tt_27 on both views in CI; schematic misses listed as predict rows
+     - ``dcpoint-nf-tt_27`` and ``dcpoint-nf-ff_m20``; ``chimatch check`` at tt_27 on both views in CI, schematic misses listed as predict rows
      - open, the benches still read the schematic in the sizing cases

@@ -35,7 +35,7 @@ Every device of design/devices.tcl is swept at each of its lengths as one finger
      - 4
      - 0.35
 
-A device named flavour@width is the same flavour in narrower fingers. The block draws M1, M7, M9 to M11 and MREFN in 2 um fingers and M8 in 4 um fingers, and a 2 um finger of nfet_01v8 carries only 0.87 of the current per um of a 5 um finger at VGS = VDS = 0.81 V (tt_27). A transistor of design/sizes.tcl reads the table of its own finger width where there is one, and the flavour's 5 um fingers otherwise.
+A device named flavour@width is the same flavour in narrower fingers. The block draws M1, M7, M9 to M11 and MREFN in 2 um fingers and M8 in 4 um fingers, and a 2 um finger carries less current per um than a 5 um one: in ``tables-narrow-1`` the 5 um row scaled to 2 um misses a .op of one 2 um finger by more than 5 %, while the 2 um row holds within 2 %. A transistor of design/sizes.tcl reads the table of its own finger width where there is one, and the flavour's 5 um fingers otherwise.
 
 VSB takes 0, 0.4, 0.8 and 1.2 V. The sources of M2 and M6 sit between 0.7 and 0.95 V, and a table without body bias mispredicts gm2 by 15 to 19 %.
 
@@ -75,7 +75,7 @@ The derivatives are central differences along the VGS sweep, over three points f
 Resistor table
 --------------
 
-``chimatch tables`` also writes build/tables/resistors_CORNER.tsv, with the resistance of each poly resistor of fixed width at 0.5, 5 and 40 um, read by an operating point with 0.1 V across it. ``chimatch::lookup::resistance`` interpolates linearly in length between them and refuses a length outside. At tt_27 res_high_po_1p41 gives 393, 1429 and 9490 ohm, which lie on one straight line (230.3 ohm/um) within 0.1 ohm, so the end resistance is carried exactly. The voltage coefficient of res_xhigh_po is left out, because a res_xhigh_po_0p69 of 10 um read 31.53 kohm with 0.1 V across it and 31.46 kohm with 1.8 V, 0.2 % apart. res_generic_po is not in the table, because the block's only one (RDAMP) carries no DC current.
+``chimatch tables`` also writes build/tables/resistors_CORNER.tsv, with the resistance of each poly resistor of fixed width at 0.5, 5 and 40 um, read by an operating point with 0.1 V across it. ``chimatch::lookup::resistance`` interpolates linearly in length between them and refuses a length outside. In build/tables/resistors_tt_27.tsv of ``make tables`` res_high_po_1p41 reads 393, 1429 and 9490 ohm, which lie on one straight line (230.3 ohm/um) within 0.1 ohm, so the end resistance is carried. The voltage coefficient of res_xhigh_po is left out. RREFN has about 1 V across it, and the extracted runs of the check below still hold V(vbn) within 0.7 mV. res_generic_po is not in the table, because the block's only one (RDAMP) carries no DC current.
 
 Noise table
 -----------
@@ -951,4 +951,4 @@ The six runs below were made with ``tclsh bin/chimatch check --corner C`` and ``
      - -0.2 %
      - -0.1 %
 
-The extracted block agrees with the prediction within 0.6 % in every current and gm and within 1.3 mV in every net at all three corners. The schematic misses, and the misses come from the schematic's instances, not from the tables. A schematic transistor is one instance with nf fingers (M1 is W = 8 um with nf = 4), while the layout draws the fingers as separate devices that the extraction lists one by one. An ngspice .op of one nf = 4, W = 8 um nfet_01v8 at VGS = 0.8 V and VDS = 1.6 V carries 1.25 times the current of four separate 2 um fingers at tt_27, and 1.72 times at ff_m20. The bias cell's MREFN (one finger) holds in both views. M1 and what follows from its current (V(g2), V(in), M12 and M2) miss on the schematic, and the active inductor's 2 um devices miss at ff_m20. Every figure that a bench reads on the schematic carries this error, up to 39 % in M1's current at ff_m20, so the sign-off figures are the extracted ones.
+The extracted block agrees with the prediction within 0.6 % in every current and gm and within 1.3 mV in every net at all three corners. The schematic misses, and the misses come from the schematic's instances, not from the tables. A schematic transistor is one instance with nf fingers (M1 is W = 8 um with nf = 4), while the layout draws the fingers as separate devices that the extraction lists one by one. One nf = 4, W = 8 um nfet_01v8 at VGS = 0.8 V and VDS = 1.6 V carries 1.252 times the current of four separate 2 um fingers at tt_27, and 1.720 times at ff_m20, as ``tclsh tests/dcpoint.test`` printed in the cases ``dcpoint-nf-tt_27`` and ``dcpoint-nf-ff_m20``. The bias cell's MREFN (one finger) holds in both views. M1 and what follows from its current (V(g2), V(in), M12 and M2) miss on the schematic, and the active inductor's 2 um devices miss at ff_m20. Every figure that a bench reads on the schematic carries this error, up to 39 % in M1's current at ff_m20, so the sign-off figures are the extracted ones.

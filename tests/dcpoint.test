@@ -233,6 +233,36 @@ foreach {device flavour length width fingers vgs vds} {
     } -result ok
 }
 
+# one schematic instance with nf fingers against the separate fingers that the
+# layout draws and the extraction lists; ngspice gives the instance more current
+foreach corner {tt_27 ff_m20} {
+    test dcpoint-nf-$corner "an nf = 4 instance of nfet_01v8 carries more than four separate 2 um fingers at $corner" -body {
+        set kit [chimatch::require_kit sky130A]
+        set settings [chimatch::sim::corner $corner]
+        set deck [list "* one nf = 4 instance against four single fingers" \
+            ".lib $kit/libs.tech/combined/sky130.lib.spice [dict get $settings process]" \
+            ".temp [dict get $settings temp]" "vg g 0 0.8" "vd d 0 1.6" \
+            "x1 d g 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4" \
+            "x2 d g 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1" \
+            ".control" "op" \
+            "let ratio = @m.x1.msky130_fd_pr__nfet_01v8\[id\]/@m.x2.msky130_fd_pr__nfet_01v8\[id\]/4" \
+            "print ratio" ".endc" ".end"]
+        set run [scratch dcpoint_nf_$corner]
+        set handle [open [file join $run deck.sp] w]
+        puts $handle [join $deck \n]
+        close $handle
+        set here [pwd]
+        cd $run
+        set output [exec ngspice -b deck.sp 2>@1]
+        cd $here
+        if {![regexp {(?n)^ratio = (\S+)$} $output -> ratio]} {
+            error "the nf run printed no ratio"
+        }
+        puts [format "%s: nf = 4 instance over four 2 um fingers %.3f" $corner $ratio]
+        expr {$ratio > 1.1}
+    } -result 1
+}
+
 # tolerances: 10 % on currents, 20 mV on V(d3); the tables hold one 5 um finger at
 # a 25 mV and 100 mV grid, while the block's devices have many fingers and M7 to M11 have 2 um ones
 foreach corner {tt_27 ss_80} {

@@ -146,11 +146,11 @@ test predict-input-5 {sizes without a resistor length fail} -body {
 # device currents
 test predict-current-1 {a device without drain voltage or below zero VGS carries nothing} -body {
     set device [list nfet_01v8 0.15 2.0]
-    list [chimatch::predict::current $linear $device 0.0 0.0 1.0] [chimatch::predict::current $linear $device 0.0 0.9 -0.1]
+    list [chimatch::dcpoint::current $linear $device 0.0 0.0 1.0] [chimatch::dcpoint::current $linear $device 0.0 0.9 -0.1]
 } -result {0.0 0.0}
 
 test predict-current-2 {a device on carries its fingers times the table current} -body {
-    close_to [chimatch::predict::current $linear [list nfet_01v8 0.15 2.0] 0.0 0.9 1.0] [expr {2.0 * $gn * 0.6}]
+    close_to [chimatch::dcpoint::current $linear [list nfet_01v8 0.15 2.0] 0.0 0.9 1.0] [expr {2.0 * $gn * 0.6}]
 } -result 1
 
 # resistor table

@@ -4,30 +4,35 @@ namespace eval ::chimatch::dcpoint {
     variable devices {M3 M4 M5 M7 M8 M9 M10 M11}
 }
 
-# flavour, length and width in table fingers of each device of the d3 branch
+# flavour, length and width in table fingers of one device; the table of its
+# finger width where the sizes give one and the table has it
+proc ::chimatch::dcpoint::device {table sizes device {caller dcpoint}} {
+    foreach field {model l w} {
+        if {![dict exists $sizes $device.$field]} {
+            ::chimatch::fail "$caller: the sizes have no $device.$field"
+        }
+    }
+    set flavour [dict get $sizes $device.model]
+    if {[dict exists $sizes $device.wf]} {
+        set flavour [::chimatch::lookup::device $table $flavour [dict get $sizes $device.wf]]
+    }
+    set fingers [expr {double([dict get $sizes $device.w]) / [::chimatch::lookup::width $table $flavour]}]
+    return [list $flavour [dict get $sizes $device.l] $fingers]
+}
+
 proc ::chimatch::dcpoint::devices {table sizes} {
     variable devices
     set result [dict create]
     foreach device $devices {
-        foreach field {model l w} {
-            if {![dict exists $sizes $device.$field]} {
-                ::chimatch::fail "dcpoint: the sizes have no $device.$field"
-            }
-        }
-        set flavour [dict get $sizes $device.model]
-        if {[dict exists $sizes $device.wf]} {
-            set flavour [::chimatch::lookup::device $table $flavour [dict get $sizes $device.wf]]
-        }
-        set fingers [expr {double([dict get $sizes $device.w]) / [::chimatch::lookup::width $table $flavour]}]
-        dict set result $device [list $flavour [dict get $sizes $device.l] $fingers]
+        dict set result $device [device $table $sizes $device]
     }
     return $result
 }
 
-# drain current of a whole device; a device with no drain-source voltage carries none
+# drain current of a whole device; one below zero VGS or without drain-source voltage counts as off
 proc ::chimatch::dcpoint::current {table device vsb vds vgs} {
     lassign $device flavour length fingers
-    if {$vds <= 0} {
+    if {$vds <= 0 || $vgs <= 0} {
         return 0.0
     }
     return [expr {$fingers * [::chimatch::lookup::value $table $flavour $length $vsb $vds $vgs id]}]

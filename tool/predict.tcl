@@ -11,26 +11,15 @@ proc ::chimatch::predict::folder {} {
     return [file join $::chimatch::root build predict]
 }
 
-# flavour, length and width in table fingers of one transistor of the sizes
+# every transistor of the block must give its finger width, so that none falls
+# back to the default fingers unseen
 proc ::chimatch::predict::device {table sizes name} {
-    foreach field {model l w wf} {
-        if {![dict exists $sizes $name.$field]} {
-            ::chimatch::fail "predict: the sizes have no $name.$field"
-        }
+    if {![dict exists $sizes $name.wf]} {
+        ::chimatch::fail "predict: the sizes have no $name.wf"
     }
-    set flavour [::chimatch::lookup::device $table [dict get $sizes $name.model] [dict get $sizes $name.wf]]
-    set fingers [expr {double([dict get $sizes $name.w]) / [::chimatch::lookup::width $table $flavour]}]
-    return [list $flavour [dict get $sizes $name.l] $fingers]
+    return [::chimatch::dcpoint::device $table $sizes $name predict]
 }
 
-# a device below threshold or without drain voltage counts as off
-proc ::chimatch::predict::current {table device vsb vds vgs} {
-    lassign $device flavour length fingers
-    if {$vds <= 0 || $vgs <= 0} {
-        return 0.0
-    }
-    return [expr {$fingers * [::chimatch::lookup::value $table $flavour $length $vsb $vds $vgs id]}]
-}
 
 proc ::chimatch::predict::resistor {resistors sizes name} {
     foreach field {model l} {
@@ -43,23 +32,23 @@ proc ::chimatch::predict::resistor {resistors sizes name} {
 
 # residuals, each falling or rising through its root
 proc ::chimatch::predict::reference_n {table device vdd r v} {
-    expr {($vdd - $v) / $r - [current $table $device 0.0 $v $v]}
+    expr {($vdd - $v) / $r - [::chimatch::dcpoint::current $table $device 0.0 $v $v]}
 }
 
 proc ::chimatch::predict::reference_p {table device vdd r vsg} {
-    expr {($vdd - $vsg) / $r - [current $table $device 0.0 $vsg $vsg]}
+    expr {($vdd - $vsg) / $r - [::chimatch::dcpoint::current $table $device 0.0 $vsg $vsg]}
 }
 
 proc ::chimatch::predict::loaded_drain {table device vdd r vgs v} {
-    expr {($vdd - $v) / $r - [current $table $device 0.0 $v $vgs]}
+    expr {($vdd - $v) / $r - [::chimatch::dcpoint::current $table $device 0.0 $v $vgs]}
 }
 
 proc ::chimatch::predict::degenerated {table device r vg vd vs} {
-    expr {$vs / $r - [current $table $device $vs [expr {$vd - $vs}] [expr {$vg - $vs}]]}
+    expr {$vs / $r - [::chimatch::dcpoint::current $table $device $vs [expr {$vd - $vs}] [expr {$vg - $vs}]]}
 }
 
 proc ::chimatch::predict::common_gate {table device vdd r vg vs vd} {
-    expr {($vdd - $vd) / $r - [current $table $device $vs [expr {$vd - $vs}] [expr {$vg - $vs}]]}
+    expr {($vdd - $vd) / $r - [::chimatch::dcpoint::current $table $device $vs [expr {$vd - $vs}] [expr {$vg - $vs}]]}
 }
 
 # M12 sinks what M2 passes: the source of M12 and the drain of M2 are solved at each V(in)
@@ -83,8 +72,8 @@ proc ::chimatch::predict::cg_current {table m2 vdd r3 vg2 vin} {
 }
 
 proc ::chimatch::predict::output_node {table m5 m6 vdd vd2 vd3 vout} {
-    set i6 [current $table $m6 $vout [expr {$vdd - $vout}] [expr {$vd2 - $vout}]]
-    set i5 [current $table $m5 0.0 $vout $vd3]
+    set i6 [::chimatch::dcpoint::current $table $m6 $vout [expr {$vdd - $vout}] [expr {$vd2 - $vout}]]
+    set i5 [::chimatch::dcpoint::current $table $m5 0.0 $vout $vd3]
     expr {$i6 - $i5}
 }
 
@@ -173,7 +162,7 @@ proc ::chimatch::predict::block {corner args} {
         set record [dict create model $flavour fingers $fingers vgs $vgs vds $vds vsb $vsb]
         foreach column $columns {
             if {$column eq "id"} {
-                set value [current $table [dict get $solution devices $name] $vsb $vds $vgs]
+                set value [::chimatch::dcpoint::current $table [dict get $solution devices $name] $vsb $vds $vgs]
             } else {
                 set value [expr {$fingers * [::chimatch::lookup::value $table $flavour $length $vsb $vds $vgs $column]}]
             }
