@@ -40,10 +40,15 @@ op: build/netlist/chimatch_lna.spice
 predict: build/tables/done
 	tclsh bin/chimatch predict --corner tt_27
 
-# the prediction against the .op of the schematic and of the extracted block
+CHECK_CORNERS := tt_27 ss_80 ff_m20
+
+# the prediction against the .op of the schematic and of the extracted block, at
+# every corner whose predict rows stand in signoff/pending, so that none goes stale
 check: build/tables/done build/netlist/chimatch_lna.spice build/extracted/chimatch_lna.spice
-	tclsh bin/chimatch check --corner tt_27
-	tclsh bin/chimatch check --corner tt_27 --netlist build/extracted/chimatch_lna.spice
+	for corner in $(CHECK_CORNERS); do \
+	    tclsh bin/chimatch check --corner $$corner || exit 1; \
+	    tclsh bin/chimatch check --corner $$corner --netlist build/extracted/chimatch_lna.spice || exit 1; \
+	done
 
 bench-time: build/extracted/chimatch_lna.spice
 	tclsh bin/chimatch sim benches/twotone.sp --netlist build/extracted/chimatch_lna.spice --corner tt_27

@@ -663,7 +663,7 @@ Check against the operating point
 
 The check finds each simulated transistor's design name through the schematic. A transistor is known by its flavour, its gate net and the pair of its drain and source nets, with nets inside a subcircuit named instance_net as Magic names them, so the separate fingers of the extracted block add up to their transistor. A simulated device that matches none, or two schematic transistors on the same nets, fail the check.
 
-A figure that misses must stand in signoff/pending as predict:CORNER:VIEW:FIGURE, with VIEW schematic or extracted (for example predict:tt_27:schematic:M1.id), and ``check`` shows it as listed. It exits with 1 when a miss is not listed, when a listed figure holds, and when a listed figure is no longer checked, so the list stays true in both directions. CI runs ``make check``, which checks tt_27 on the schematic and on the extracted block.
+A figure that misses must stand in signoff/pending as predict:CORNER:VIEW:FIGURE, with VIEW schematic or extracted (for example predict:tt_27:schematic:M1.id), and ``check`` shows it as listed. It exits with 1 when a miss is not listed, when a listed figure holds, and when a listed figure is no longer checked, so the list stays true in both directions. CI runs ``make check``, which checks tt_27, ss_80 and ff_m20 on the schematic and on the extracted block, so that every listed row is held in every landing.
 
 The six runs below were made with ``tclsh bin/chimatch check --corner C`` and ``tclsh bin/chimatch check --corner C --netlist build/extracted/chimatch_lna.spice`` on the tables, netlists and layout of the commit that adds this chapter. Each entry is the difference from the .op, relative for currents and gm and in mV for nets. An entry marked listed misses its tolerance and stands on the pending list.
 

@@ -31,15 +31,12 @@ proc ::chimatch::predict::resistor {resistors sizes name} {
 }
 
 # residuals, each falling or rising through its root
-proc ::chimatch::predict::reference_n {table device vdd r v} {
-    expr {($vdd - $v) / $r - [::chimatch::dcpoint::current $table $device 0.0 $v $v]}
-}
-
-proc ::chimatch::predict::reference_p {table device vdd r vsg} {
-    expr {($vdd - $vsg) / $r - [::chimatch::dcpoint::current $table $device 0.0 $vsg $vsg]}
-}
-
+# a resistor from the other rail into the drain; a diode has vgs = v, and the pfet
+# is solved in magnitudes, so one residual serves both references and M1
 proc ::chimatch::predict::loaded_drain {table device vdd r vgs v} {
+    if {$vgs eq "diode"} {
+        set vgs $v
+    }
     expr {($vdd - $v) / $r - [::chimatch::dcpoint::current $table $device 0.0 $v $vgs]}
 }
 
@@ -91,9 +88,9 @@ proc ::chimatch::predict::solve {table resistors sizes vdd} {
     set space [namespace current]
 
     # bias references
-    set vbn [::chimatch::dcpoint::bisect [list ${space}::reference_n $table $device(MREFN) $vdd $r(RREFN)] \
+    set vbn [::chimatch::dcpoint::bisect [list ${space}::loaded_drain $table $device(MREFN) $vdd $r(RREFN) diode] \
         0.0 $vdd "V(vbn) of MREFN"]
-    set vsgp [::chimatch::dcpoint::bisect [list ${space}::reference_p $table $device(MREFP) $vdd $r(RREFP)] \
+    set vsgp [::chimatch::dcpoint::bisect [list ${space}::loaded_drain $table $device(MREFP) $vdd $r(RREFP) diode] \
         0.0 $vdd "VSG of MREFP"]
     set vbp [expr {$vdd - $vsgp}]
 
