@@ -41,13 +41,18 @@ predict: build/tables/done
 	tclsh bin/chimatch predict --corner tt_27
 
 CHECK_CORNERS := tt_27 ss_80 ff_m20
+EXTRACTED := build/extracted/chimatch_lna.spice
 
-# the prediction against the .op of the schematic and of the extracted block, at
-# every corner whose predict rows stand in signoff/pending, so that none goes stale
-check: build/tables/done build/netlist/chimatch_lna.spice build/extracted/chimatch_lna.spice
+# the prediction against the .op and the benches of the schematic at every corner
+# whose predict rows stand in signoff/pending, so that none goes stale; the
+# extracted block runs the benches at tt_27 and the .op alone elsewhere
+check: build/tables/done build/netlist/chimatch_lna.spice $(EXTRACTED)
 	for corner in $(CHECK_CORNERS); do \
 	    tclsh bin/chimatch check --corner $$corner || exit 1; \
-	    tclsh bin/chimatch check --corner $$corner --netlist build/extracted/chimatch_lna.spice || exit 1; \
+	done
+	tclsh bin/chimatch check --corner tt_27 --netlist $(EXTRACTED)
+	for corner in ss_80 ff_m20; do \
+	    tclsh bin/chimatch check --corner $$corner --netlist $(EXTRACTED) --dc-only || exit 1; \
 	done
 
 bench-time: build/extracted/chimatch_lna.spice

@@ -23,6 +23,7 @@ rbond_vss vss_bond 0 0.05
 xdut in out vdd vss chimatch_lna
 
 .control
+set num_threads=1
 noise v(out_board) vsource lin 111 0.1e9 1.2e9 1
 setplot noise1
 let nf = 10*log10(onoise_spectrum^2/onoise_rsource^2)

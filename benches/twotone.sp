@@ -29,6 +29,7 @@ xdut in out vdd vss chimatch_lna
 .tran 2p 130n 0 2p
 
 .control
+set num_threads=1
 run
 linearize v(out_board)
 let t = time

@@ -24,7 +24,7 @@ array set grid {
 
 # noise table: gm/ID points at one drain voltage, and the frequencies read
 array set noise {
-    gmid        {5 8 11}
+    gmid        {4 5 6.5 8 9.5 11 12.5 15 18 21 24}
     vds         0.9
     frequencies {1e8 2e8 1e9}
 }
@@ -35,4 +35,9 @@ array set resistors {
     res_xhigh_po_0p69 {0.5 5 40}
     res_high_po_1p41  {0.5 5 40}
     res_high_po_5p73  {0.5 5 40}
+}
+
+# capacitor table: sides of each MIM capacitor read at every corner, in um
+array set capacitors {
+    cap_mim_m3_1 {2 25}
 }

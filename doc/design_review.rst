@@ -74,8 +74,8 @@ Review of the plan
      - the S21 budget left out the follower's body effect
      - low
      - S21 budgeted as 0.8 R3/Rs
-     - prediction against mid-band S21 (step 5)
-     - open
+     - prediction against mid-band S21 (step 5): ``chimatch check`` holds S21 at 0.6 GHz within 2 dB on the schematic at three corners and on the extracted block at tt_27
+     - fixed, the prediction carries gmb6, and at tt_27 it gives 15.62 dB against 15.57 dB in the sp bench
 
 Simulations after the review
 ----------------------------
@@ -94,8 +94,8 @@ Simulations after the review
      - third-order products already at the input node set IIP3 near -9 dBm
      - high
      - IIP3 predicted as the phased sum of both paths' products, levers gm1 R1 and the overdrives
-     - IIP3 procedure case (step 3), prediction against the two-tone bench (steps 5 and 7)
-     - open
+     - IIP3 procedure case (step 3), prediction against the two-tone bench (steps 5 and 7), tests/pathtone.test
+     - fixed, the prediction sums every device's products with those that in, d2 and d3 carry, and at tt_27 it gives -12.76 dBm against -12.77 dBm in the two-tone bench; the CG path and the input node lie about 20 dB below the CS path and the active inductor
    * - 12
      - NF, IIP3 and supply current bind together at tt
      - high
@@ -189,14 +189,14 @@ The first cut was run at tt_27, ss_80 and ff_m20 on its schematic with the packa
      - IIP3 is -12.8 dBm at tt_27 (-16.8 extracted), and the CS and CG paths put their third-order products at out in phase, so no change of boost, gain or output current moves it by 1 dB
      - high
      - IIP3 predicted path by path with its phase; the linearity work is a design step with recorded attempts
-     - the per-path prediction (step 5), two-tone sign-off bench (step 7), attempts (step 8)
-     - open
+     - the per-path prediction (step 5) in tests/pathtone.test, two-tone sign-off bench (step 7), attempts (step 8)
+     - open, the prediction holds each path's IM3 within 2 dB and 30 degrees and puts the largest products in M5 and the active inductor, through second-order tones at d3 (sizing manual, linearity budget)
    * - 16
      - the active inductor carries 0.26 of the output noise at tt_27, as much as the CS pair, and a held resistor in its place gave 4.5 dB at 4.0 mA against 5.3 dB
      - high
      - the active inductor designed for noise and swing with the least port transconductance that the peaking allows; a resistor to a held node at the d3 level may share the load
      - the active inductor's terms in the noise factor (step 5), attempts (step 8)
-     - open
+     - open, the noise factor carries the active inductor source by source (0.76 of the source's noise at 0.6 GHz on the schematic at tt_27, 0.41 from M8 alone), and the design attempts are step 8
    * - 17
      - Rollett K falls to 0.80 near 5.7 GHz at ff_m20, lower with more pair current or a wider M4
      - high
@@ -215,3 +215,15 @@ The first cut was run at tt_27, ss_80 and ff_m20 on its schematic with the packa
      - the tables carry each finger width that the block draws, and the prediction is held against the extracted block as well as the schematic
      - ``dcpoint-nf-tt_27`` and ``dcpoint-nf-ff_m20``; ``chimatch check`` at tt_27 on both views in CI, schematic misses listed as predict rows
      - open, the benches still read the schematic in the sizing cases
+   * - 20
+     - the extracted block's IIP3 is 4.0 dB below the schematic's at tt_27 (-16.78 against -12.77 dBm in the two-tone bench)
+     - medium
+     - the prediction takes the extracted wiring capacitance of the signal nets, which moves it from -12.76 to -14.91 dBm; the largest wires are 152 fF on d3 and 17.8 fF on x, beside 28.8 fF of devices and CX
+     - ``chimatch check`` at tt_27 on the extracted block in CI (IIP3 within 3 dB)
+     - open, the wiring explains about half the loss, and the other 1.9 dB is not found yet
+   * - 21
+     - the prediction leaves out the supply bond wires, and S11 at 1.2 GHz misses the sp bench by 3.1 to 4.2 dB
+     - low
+     - none yet, the supply node would join every set of nodal equations; the misses are listed as predict rows
+     - ``response-supply-1`` (the same bench without the supply wires holds within 0.6 dB)
+     - open

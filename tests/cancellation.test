@@ -15,6 +15,8 @@ set ratio_tolerance 0.15
 set ratio_phase_tolerance 15.0
 set nf_tolerance 0.5
 set m2_cut_db 10.0
+set inductor_noise_tolerance 0.30
+set inductor_share_cut 0.10
 
 proc write_file {path text} {
     set channel [open $path w]
@@ -101,6 +103,7 @@ if {[catch {
     set devices {
         m1 {g2 g1 vss vss} m2 {d2 g2 in vss} m3 {d3 g3 vss vss} m4 {d3 g4 vdd vdd}
         m5 {out d3 vss vss} m6 {vdd d2 out vss} m12 {in vbn s12 vss}
+        m7 {x x vdd vdd} m8 {x d3 vss vss} m9 {d3 y s9 vss} m10 {y x vdd vdd} m11 {z z vss vss}
     }
     set elements {}
     set operating {}
@@ -132,6 +135,22 @@ if {[catch {
         set at [expr {round(($frequency - 1e8) / 1e7)}]
         lappend analyses "let total_ai_$point = onoise_spectrum\[$at\]^2" "print total_ai_$point"
     }
+    # small-signal values of the inductor at that port level
+    foreach device {m7 m8 m9 m10 m11} {
+        lassign [instance $netlist X[string toupper $device]] model sizes
+        set names {}
+        foreach {name parameter} {id id gm gm gmb gmbs gds gds cgs cgs cgso cgso cgd cgd cgdo cgdo cgb cgb cbd capbd} {
+            lappend operating "let ai_${name}_$device = @m.x_ai.x$device.m$model\[$parameter\]"
+            lappend names ai_${name}_$device
+        }
+        lappend operating "print [join $names]"
+    }
+    foreach name {r5 r6} {
+        lappend operating "let ai_$name = @r.x_ai.x$name.x0.rbody\[resistance\] + @r.x_ai.x$name.x0.rhead\[resistance\]"
+    }
+    # R6 puts half of its poly-to-substrate capacitance on y
+    lappend operating "let ai_cx = @c.x_ai.xcx.c1\[capacitance\]" \
+        "let ai_cr6 = @c.x_ai.xr6.x0.xc0.c0\[capacitance\]" "print ai_r5 ai_r6 ai_cx ai_cr6"
     # bias resistors of the CS pair, measured with 1 mV across, where the block holds them
     foreach name {R4 R8} {
         lassign [instance $netlist X$name] model sizes
@@ -157,6 +176,10 @@ proc gamma {device point} {
     set total [figure $::single total_${device}_$point]
     set flicker [figure $::single flicker_${device}_$point]
     return [expr {($total - $flicker) / (4 * $::boltzmann * $::kelvin * [value gm[string range $device 1 end]])}]
+}
+
+proc ai {name} {
+    return [figure $::single ai_$name]
 }
 
 proc flicker_share {device point} {
@@ -251,6 +274,54 @@ if {$setup_error eq {}} {
                 residual [expr {$residual + $m1_flicker}] unc $unc]
             dict set result $point nf [list [chimatch::noisefactor::figure factor $factor] [value nf_$point]]
         }
+
+        # the active inductor at 0.6 GHz, from the small-signal values of the devices bench
+        foreach device {m7 m8 m9 m10 m11} {
+            set cgs($device) [expr {abs([ai cgs_$device]) + [ai cgso_$device]}]
+            set cgd($device) [expr {abs([ai cgd_$device]) + [ai cgdo_$device]}]
+            set cgb($device) [expr {abs([ai cgb_$device])}]
+            # inductor_noise has no flicker term, so each gamma carries the device's flicker share at 0.6 GHz
+            set ai_gamma($device) [expr {[gamma $device 600] * (1 + [flicker_share $device 600])}]
+        }
+        set ry [chimatch::inductor::load_y [dict create r6 [ai r6] gm11 [ai gm_m11] gds11 [ai gds_m11] \
+            gds10 [ai gds_m10]]]
+        set swing [expr {[ai gm_m10] * $ry}]
+        set ct [expr {[ai cx] + $cgs(m7) + $cgb(m7) + [ai cbd_m7] + $cgd(m8) + [ai cbd_m8]
+            + $cgs(m10) + $cgb(m10) + $cgd(m10) * (1 + $swing)}]
+        set cy [expr {[chimatch::inductor::node_y_capacitance cgs9 $cgs(m9) cgb9 $cgb(m9) cgd9 $cgd(m9) \
+            gm9 [ai gm_m9] gmb9 [ai gmb_m9] gds9 [ai gds_m9] r5 [ai r5] cdb10 [ai cbd_m10] \
+            cgd10 [expr {$cgd(m10) * (1 + 1 / $swing)}]] + [ai cr6]}]
+        set ai_arguments [list f 6e8 temperature $kelvin r5 [ai r5] r6 [ai r6] ct $ct cy $cy]
+        foreach device {m7 m8 m9 m10 m11} {
+            set number [string range $device 1 end]
+            lappend ai_arguments gm$number [ai gm_$device] gds$number [ai gds_$device] gamma$number $ai_gamma($device)
+        }
+        lappend ai_arguments gmb9 [ai gmb_m9] gmb11 [ai gmb_m11]
+        set ai_noise [chimatch::noisefactor::inductor_noise {*}$ai_arguments]
+        set ai_sources {m7 m8 m9 m10 m11 r5 r6}
+        set ai_terms [dict create]
+        foreach source [concat $ai_sources total] {
+            dict set ai_terms $source [chimatch::noisefactor::active_inductor density [dict get $ai_noise $source] \
+                gm3 [value gm3] gm4 [value gm4] rs $rs gin $gin delta [dict get $result 600 delta]]
+        }
+
+        # the noise table's gamma and flicker share at each device's gm/ID, for comparison only
+        set noise_table [chimatch::lookup::noise tt_27]
+        foreach device {m7 m8 m9 m10 m11} {
+            lassign [instance $netlist X[string toupper $device]] model sizes
+            set size [dict create]
+            foreach setting $sizes {
+                lassign [split $setting =] key number
+                dict set size [string tolower $key] $number
+            }
+            set flavour [string map {sky130_fd_pr__ {}} $model]
+            set finger [expr {[dict get $size w] / [dict get $size nf]}]
+            if {abs($finger - 5.0) > 1e-9} {
+                append flavour @[format %g $finger]
+            }
+            set ai_gmid($device) [expr {[ai gm_$device] / [ai id_$device]}]
+            set ai_table($device) [chimatch::lookup::gamma $noise_table $flavour [dict get $size l] $ai_gmid($device) 6e8]
+        }
     } message]} {
         set setup_error $message
     }
@@ -299,6 +370,26 @@ if {$setup_error eq {}} {
             [value f_pair_$point] [value f_r3_$point] [value f_inductor_$point] [value f_output_$point] \
             [value f_sink_$point] [expr {[value f_m1_$point] + [value f_m2_$point] + [value f_r1_$point]}] -]
     }
+    puts [format "\nactive inductor at 0.6 GHz, port held at %.3f V: Ry %.0f ohm, ct %.1f fF, cy %.1f fF" \
+        [value v_d3] $ry [expr {$ct * 1e15}] [expr {$cy * 1e15}]]
+    puts "gamma and flicker share measured at the block's bias, beside the noise table's at vds 0.9 V"
+    puts [format "%-7s %-6s %-7s %-7s %-8s %-8s %-11s %-9s %-9s %s" source gm/ID gamma table flicker table \
+        "A^2/Hz" "F pred" "F sim" "share"]
+    foreach source [concat $ai_sources total] {
+        set measured [value [expr {$source eq "total" ? "f_inductor_600" : "f_ai_${source}_600"}]]
+        set columns [list - - - - -]
+        if {[info exists ai_gmid($source)]} {
+            set columns [list [format %.1f $ai_gmid($source)] [format %.3f [gamma $source 600]] \
+                [format %.3f [dict get $ai_table($source) gamma]] [format %.3f [flicker_share $source 600]] \
+                [format %.3f [dict get $ai_table($source) flicker]]]
+        }
+        puts [format "%-7s %-6s %-7s %-7s %-8s %-8s %-11.4g %-9.4f %-9.4f %.1f %%" $source {*}$columns \
+            [dict get $ai_noise $source] [dict get $ai_terms $source] $measured \
+            [expr {100 * $measured / [value f_inductor_600]}]]
+    }
+    puts [format "short-circuit total at the port: predicted %.4g, measured %.4g A^2/Hz" \
+        [dict get $ai_noise total] [figure $single total_ai_600]]
+
     puts "\nNF (dB)"
     puts [format "%-8s %-10s %-10s %s" GHz predicted sim error]
     foreach {point frequency} $frequencies {
@@ -348,6 +439,44 @@ foreach {point frequency} $frequencies {
             : [format "%.1f %% and %.1f degrees off" [expr {$error * 100}] $phase]}
     } -result ok
 }
+
+test cancellation-5.total "inductor_noise's total at 0.6 GHz within [expr {$inductor_noise_tolerance * 100}] % of the port's short-circuit noise" -body {
+    ready
+    set predicted [dict get $ai_noise total]
+    set measured [figure $single total_ai_600]
+    set error [expr {abs($predicted / $measured - 1)}]
+    expr {$error <= $inductor_noise_tolerance ? "ok"
+        : [format "predicted %.4g, measured %.4g A^2/Hz, %+.1f %%" $predicted $measured [expr {($predicted / $measured - 1) * 100}]]}
+} -result ok
+
+# a source is compared where it carries at least the cut of the inductor's share in the block
+set ai_compared {m7 m8 m9 m10 m11 r5 r6}
+if {$setup_error eq {}} {
+    set ai_compared [lmap source $ai_compared {
+        if {[value f_ai_${source}_600] < $inductor_share_cut * [value f_inductor_600]} continue
+        set source
+    }]
+    puts "sources compared at 0.6 GHz (at least [expr {$inductor_share_cut * 100}] % of the inductor's share): $ai_compared"
+}
+foreach source $ai_compared {
+    test cancellation-5.$source "$source's noise factor term at 0.6 GHz within [expr {$inductor_noise_tolerance * 100}] % of its share in the block" -body {
+        ready
+        set predicted [dict get $ai_terms $source]
+        set measured [value f_ai_${source}_600]
+        set error [expr {abs($predicted / $measured - 1)}]
+        expr {$error <= $inductor_noise_tolerance ? "ok"
+            : [format "predicted %.4f, measured %.4f, %+.1f %%" $predicted $measured [expr {($predicted / $measured - 1) * 100}]]}
+    } -result ok
+}
+
+test cancellation-5.sum "the inductor's noise factor term at 0.6 GHz within [expr {$inductor_noise_tolerance * 100}] % of its share in the block" -body {
+    ready
+    set predicted [dict get $ai_terms total]
+    set measured [value f_inductor_600]
+    set error [expr {abs($predicted / $measured - 1)}]
+    expr {$error <= $inductor_noise_tolerance ? "ok"
+        : [format "predicted %.4f, measured %.4f, %+.1f %%" $predicted $measured [expr {($predicted / $measured - 1) * 100}]]}
+} -result ok
 
 foreach {point frequency} $frequencies {
     test cancellation-4.$point "NF at $point MHz within $nf_tolerance dB of the noise factor" -body {

@@ -15,7 +15,7 @@ foreach {flavour length slope threshold} $law {
                 set vgs [format %.4g [expr {$k * 0.1}]]
                 set id [expr {max(0.0, $slope * ($vgs - $threshold))}]
                 lappend rows [list $flavour $length 5.0 $vsb $vds $vgs $id $slope 0 0 0 0 1e-15 0 0 \
-                    $threshold 1 1e9 0 0]
+                    $threshold 1 1e9 0 0 0 0]
             }
         }
     }

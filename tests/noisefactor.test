@@ -86,6 +86,104 @@ test noisefactor-inductor-3 {a density of zero gives zero} -body {
     chimatch::noisefactor::active_inductor density 0 gm3 0.015 gm4 0.013 rs 50 gin 0.02 delta {0 0}
 } -result 0.0
 
+# active inductor noise sources
+
+# gm7 + gds7 + gds8 = 0.56 mS at x; R6 with the diode is 4 kohm, beside 1/gds10 Ry = 3.33 kohm;
+# (gm9 + gmb9 + gds9) R5 = 1, so Gm9 = 2 mS
+set devices7to11 {gm7 0.5e-3 gds7 0.05e-3 gamma7 1.2 gm8 1e-3 gds8 0.01e-3 gamma8 1.5
+    gm9 4e-3 gmb9 0.6e-3 gds9 0.4e-3 gamma9 1.1 gm10 0.8e-3 gds10 0.05e-3 gamma10 1.3
+    gm11 1.6e-3 gmb11 0.3e-3 gds11 0.4e-3 gamma11 1.0 r5 200 r6 3500 temperature 300}
+set kt4 [expr {4 * $boltzmann * 300}]
+
+proc sources_near {noise expected} {
+    set off {}
+    dict for {name value} $expected {
+        if {![near [dict get $noise $name] $value]} {
+            lappend off [format "%s %.6g, not %.6g" $name [dict get $noise $name] $value]
+        }
+    }
+    return [expr {$off eq {} ? "ok" : [join $off {; }]}]
+}
+
+test noisefactor-ai-1 {each source at low frequency against the formula written in the test} -body {
+    set noise [chimatch::noisefactor::inductor_noise f 1e6 ct 0 cy 0 {*}$devices7to11]
+    set y [expr {(2e-3 / 0.3e-3) ** 2}]
+    set x [expr {(0.8e-3 / 0.56e-3) ** 2 * $y}]
+    sources_near $noise [dict create \
+        m7 [expr {$kt4 * 1.2 * 0.5e-3 * $x}] \
+        m8 [expr {$kt4 * 1.5 * 1e-3 * $x}] \
+        m9 [expr {$kt4 * 1.1 * 4e-3 / 4}] \
+        m10 [expr {$kt4 * 1.3 * 0.8e-3 * $y}] \
+        m11 [expr {$kt4 * 1.6e-3 / 64 * $y}] \
+        r5 [expr {$kt4 / 200 / 4}] \
+        r6 [expr {$kt4 / 3500 * 49 / 64 * $y}]]
+} -result ok
+
+test noisefactor-ai-2 {the total is the sum of the sources} -body {
+    set noise [chimatch::noisefactor::inductor_noise f 1e6 ct 0 cy 0 {*}$devices7to11]
+    set sum 0.0
+    foreach name {m7 m8 m9 m10 m11 r5 r6} {
+        set sum [expr {$sum + [dict get $noise $name]}]
+    }
+    list [lsort [dict keys $noise]] [near [dict get $noise total] $sum]
+} -result {{m10 m11 m7 m8 m9 r5 r6 total} 1}
+
+test noisefactor-ai-3 {at 0.6 GHz the capacitances at x and y lower what passes through them} -body {
+    set noise [chimatch::noisefactor::inductor_noise f 0.6e9 ct 50e-15 cy 80e-15 {*}$devices7to11]
+    set bx [expr {2 * $pi * 0.6e9 * 50e-15}]
+    set by [expr {2 * $pi * 0.6e9 * 80e-15}]
+    set y [expr {2e-3 ** 2 / (0.3e-3 ** 2 + $by ** 2)}]
+    set x [expr {0.8e-3 ** 2 / (0.56e-3 ** 2 + $bx ** 2) * $y}]
+    sources_near $noise [dict create \
+        m7 [expr {$kt4 * 1.2 * 0.5e-3 * $x}] \
+        m8 [expr {$kt4 * 1.5 * 1e-3 * $x}] \
+        m9 [expr {$kt4 * 1.1 * 4e-3 / 4}] \
+        m10 [expr {$kt4 * 1.3 * 0.8e-3 * $y}] \
+        m11 [expr {$kt4 * 1.6e-3 / 64 * $y}] \
+        r5 [expr {$kt4 / 200 / 4}] \
+        r6 [expr {$kt4 / 3500 * 49 / 64 * $y}]]
+} -result ok
+
+test noisefactor-ai-4 {the capacitances do not count at zero frequency} -body {
+    set with [chimatch::noisefactor::inductor_noise f 0 ct 50e-15 cy 80e-15 {*}$devices7to11]
+    set without [chimatch::noisefactor::inductor_noise f 1e6 ct 0 cy 0 {*}$devices7to11]
+    near [dict get $with total] [dict get $without total]
+} -result 1
+
+test noisefactor-ai-5 {the temperature scales every source} -body {
+    set cold [chimatch::noisefactor::inductor_noise f 1e6 ct 0 cy 0 {*}[dict replace $devices7to11 temperature 150]]
+    set warm [chimatch::noisefactor::inductor_noise f 1e6 ct 0 cy 0 {*}$devices7to11]
+    near [expr {2 * [dict get $cold total]}] [dict get $warm total]
+} -result 1
+
+test noisefactor-ai-6 {a missing cy fails} -body {
+    chimatch::noisefactor::inductor_noise f 1e6 ct 0 {*}$devices7to11
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*argument cy is missing*}
+
+test noisefactor-ai-7 {a missing gamma fails} -body {
+    chimatch::noisefactor::inductor_noise f 1e6 ct 0 cy 0 {*}[dict remove $devices7to11 gamma9]
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*argument gamma9 is missing*}
+
+test noisefactor-ai-8 {a negative gds10 fails} -body {
+    chimatch::noisefactor::inductor_noise f 1e6 ct 0 cy 0 {*}[dict replace $devices7to11 gds10 -1e-6]
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*gds10 must not be negative*}
+
+test noisefactor-ai-9 {a negative capacitance fails} -body {
+    chimatch::noisefactor::inductor_noise f 1e6 ct -1e-15 cy 0 {*}$devices7to11
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*ct must not be negative*}
+
+test noisefactor-ai-10 {a text gm9 fails} -body {
+    chimatch::noisefactor::inductor_noise f 1e6 ct 0 cy 0 {*}[dict replace $devices7to11 gm9 4mS]
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*gm9 must be a number, got '4mS'*}
+
+test noisefactor-ai-11 {an R5 of zero fails} -body {
+    chimatch::noisefactor::inductor_noise f 1e6 ct 0 cy 0 {*}[dict replace $devices7to11 r5 0]
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*r5 must be greater than zero*}
+
+test noisefactor-ai-12 {an unknown argument fails} -body {
+    chimatch::noisefactor::inductor_noise f 1e6 ct 0 cy 0 cx 1e-15 {*}$devices7to11
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*unknown argument cx*}
+
 # output stage
 
 test noisefactor-output-1 {M5, M6 and the load referred through the CG path} -body {

@@ -21,7 +21,7 @@ foreach {flavour length slope threshold} [list nfet_01v8 0.15 $gn $vtn nfet_01v8
                 set id [expr {max(0.0, $slope * ($vgs - $threshold))}]
                 set gm [expr {$vgs > $threshold ? $slope : 0.0}]
                 lappend rows [list $flavour $length 5.0 $vsb $vds $vgs $id $gm 0 0 1e-15 2e-15 3e-15 4e-15 5e-15 \
-                    $threshold 1 1e9 0 0]
+                    $threshold 1 1e9 0 0 1e-16 2e-16]
             }
         }
     }
@@ -39,6 +39,9 @@ chimatch::tables::write_table [file join $tables tt_27.tsv] "linear table for th
     [chimatch::tables::dc_header] $rows
 chimatch::tables::write_table [file join $tables resistors_tt_27.tsv] "linear resistors for the prediction tests" \
     [chimatch::tables::resistor_header] $resistor_rows
+chimatch::tables::write_table [file join $tables capacitors_tt_27.tsv] "capacitors for the prediction tests" \
+    [chimatch::tables::capacitor_header] {{cap_mim_m3_1 2 2 1e-14} {cap_mim_m3_1 2 25 1e-13}
+        {cap_mim_m3_1 25 2 1e-13} {cap_mim_m3_1 25 25 1e-12}}
 set resistors [chimatch::lookup::resistors tt_27 $tables]
 set sizes [chimatch::sizes::load]
 
@@ -210,5 +213,36 @@ test predict-summary-1 {the short table has a row per transistor and the supply 
     set lines [split [chimatch::predict::summary $block] \n]
     list [llength $lines] [string match "supply current *" [lindex $lines end]]
 } -result {18 1}
+
+# drain-voltage derivatives on a table with channel-length modulation, worked out here:
+# id = k (vgs - vt)(1 + lambda vds), so d gm / d vds = k lambda and gds has no VDS slope
+set k 2e-3
+set lambda 0.2
+set clm_rows {}
+foreach vds {0.0 0.1 0.2 0.3 0.4 0.5 0.6} {
+    for {set step 0} {$step <= 12} {incr step} {
+        set vgs [format %.4g [expr {$step * 0.1}]]
+        set over [expr {max(0.0, $vgs - 0.4)}]
+        set gm [expr {$vgs > 0.4 ? $k * (1 + $lambda * $vds) : 0.0}]
+        lappend clm_rows [list nfet_01v8 0.15 5.0 0.0 $vds $vgs [expr {$k * $over * (1 + $lambda * $vds)}] $gm 0 \
+            [expr {$k * $over * $lambda}] 0 0 0 0 0 0.4 1 1e9 0 0 0 0]
+    }
+}
+set clm [chimatch::lookup::from_rows $clm_rows]
+
+test predict-taylor-1 {the VDS derivatives of a whole device follow its fingers} -body {
+    set taylor [chimatch::predict::taylor $clm {nfet_01v8 0.15 3.0} 0.0 0.25 0.8]
+    list [close_to [dict get $taylor uw] [expr {3 * $k * $lambda}]] [expr {abs([dict get $taylor ww]) < 1e-12}] \
+        [expr {abs([dict get $taylor uww]) < 1e-9}]
+} -result {1 1 1}
+
+test predict-taylor-2 {near the top of the VDS grid the step shrinks and the slope holds} -body {
+    set taylor [chimatch::predict::taylor $clm {nfet_01v8 0.15 1.0} 0.0 0.58 0.8]
+    close_to [dict get $taylor uw] [expr {$k * $lambda}]
+} -result 1
+
+test predict-taylor-3 {a VDS at the end of the grid leaves no room and fails} -body {
+    chimatch::predict::taylor $clm {nfet_01v8 0.15 1.0} 0.0 0.6 0.8
+} -returnCodes error -match glob -result {*leaves no room for its derivatives*}
 
 cleanupTests

@@ -49,7 +49,7 @@ test tables-build-1 {the small tables are written for both corners} -body {
 
 test tables-build-2 {the table header names every column with its unit} -body {
     join [lrange [split [lindex [split [read_file [file join $folder tt_27.tsv]] \n] 1] \t] 6 end]
-} -result {id[A] gm[S] gmb[S] gds[S] cgs[F] cgd[F] cgg[F] cdb[F] csb[F] vth[V] gmid[1/V] ft[Hz] d2id[A/V2] d3id[A/V3]}
+} -result {id[A] gm[S] gmb[S] gds[S] cgs[F] cgd[F] cgg[F] cdb[F] csb[F] vth[V] gmid[1/V] ft[Hz] d2id[A/V2] d3id[A/V3] cgso[F] cgdo[F]}
 
 test tables-build-3 {each run folder holds the project's .spiceinit} -body {
     lmap run {run_dc_tt_27 run_noise_ss_80} {
@@ -192,13 +192,13 @@ test tables-order-1 {the neighbours on an axis do not depend on the order of the
     }
 } -result {{0.25 0.5 0.2} {0.25 0.5 0.2}}
 
-test tables-order-2 {whole-number neighbours and value give a fractional weight} -body {
+test tables-order-3 {whole-number neighbours and value give a fractional weight} -body {
     chimatch::lookup::bracket {5 40 0.5} 12 length um
 } -result {5 40 0.2}
 
 set synthetic {}
 foreach {vgs gmid} {0.1 9 0.2 12 0.3 8 0.4 14 0.5 10 0.6 6} {
-    lappend synthetic [list nfet_01v8 0.15 5.0 0.0 0.9 $vgs 1e-6 [expr {$gmid * 1e-6}] 0 0 0 0 1e-15 0 0 0.4 $gmid 1e9 0 0]
+    lappend synthetic [list nfet_01v8 0.15 5.0 0.0 0.9 $vgs 1e-6 [expr {$gmid * 1e-6}] 0 0 0 0 1e-15 0 0 0.4 $gmid 1e9 0 0 0 0]
 }
 test tables-order-2 {the inversion picks the crossing at the highest VGS, whatever the row order} -body {
     list [chimatch::lookup::vgs_for_gmid [chimatch::lookup::from_rows $synthetic] nfet_01v8 0.15 0.0 0.9 12] \

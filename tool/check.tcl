@@ -1,13 +1,32 @@
 namespace eval ::chimatch::check {
-    # gm within 10 % of the .op is the specification's acceptance; the other
-    # tolerances are the project's own
+    # gm within 10 % of the .op and S21 within 2 dB of the sp bench are the
+    # specification's acceptance; the other tolerances are the project's own
     variable tolerances {
-        gm  {relative 0.10 floor 1e-6 owner specification}
-        id  {relative 0.10 floor 1e-8 owner project}
-        idd {relative 0.10 floor 0.0 owner project}
-        v   {absolute 0.05 owner project}
+        gm   {relative 0.10 floor 1e-6 owner specification}
+        id   {relative 0.10 floor 1e-8 owner project}
+        idd  {relative 0.10 floor 0.0 owner project}
+        v    {absolute 0.05 owner project}
+        s21  {absolute 2.0 owner specification}
+        s11  {absolute 3.0 owner project}
+        nf   {absolute 0.5 owner project}
+        iip3 {absolute 3.0 owner project}
     }
-    variable units {gm {1e3 mS} id {1e6 uA} idd {1e3 mA} v {1 V}}
+    variable units {gm {1e3 mS} id {1e6 uA} idd {1e3 mA} v {1 V} s11 {1 dB} s21 {1 dB} nf {1 dB} iip3 {1 dBm}}
+
+    # scale, unit and formats of an absolute difference and of its bound
+    variable differences {
+        v    {1e3 mV %+.1f %.0f}
+        s11  {1 dB %+.2f %.1f}
+        s21  {1 dB %+.2f %.1f}
+        nf   {1 dB %+.2f %.1f}
+        iip3 {1 dB %+.2f %.1f}
+    }
+
+    variable benches {sp benches/sp.sp noise benches/noise.sp twotone benches/twotone.sp}
+
+    # frequencies in Hz of the figures held against the response
+    variable spots {s11 {1e8 6e8 1.2e9} s21 {6e8} nf {2e8 6e8 1.2e9}}
+    variable bench_of {s11 sp s21 sp nf noise}
 }
 
 proc ::chimatch::check::tolerance {kind} {
@@ -86,11 +105,12 @@ proc ::chimatch::check::pairs {prediction sums nets idd} {
 }
 
 # one row judged: {figure kind predicted simulated difference state}, the
-# difference relative for currents and gm and in volts for nets
+# difference relative for currents and gm, in volts for nets and in dB for the
+# small-signal figures
 proc ::chimatch::check::judge {row} {
     lassign $row figure kind predicted simulated
     foreach value [list $predicted $simulated] {
-        if {![string is double -strict $value]} {
+        if {![finite $value]} {
             ::chimatch::fail "check: $figure has a value that is not a number ($value)"
         }
     }
@@ -186,52 +206,318 @@ proc ::chimatch::check::view {netlist} {
 
 proc ::chimatch::check::format_row {row} {
     variable units
+    variable differences
     lassign $row figure kind predicted simulated difference state
     lassign [dict get $units $kind] scale unit
     set tolerance [tolerance $kind]
     if {[dict exists $tolerance absolute]} {
-        set shown [format "%+.1f mV" [expr {$difference * 1e3}]]
-        set bound [format "%.0f mV" [expr {[dict get $tolerance absolute] * 1e3}]]
+        lassign [dict get $differences $kind] difference_scale difference_unit shown_format bound_format
+        set shown "[format $shown_format [expr {$difference * $difference_scale}]] $difference_unit"
+        set bound "[format $bound_format [expr {[dict get $tolerance absolute] * $difference_scale}]] $difference_unit"
     } else {
         set shown [expr {$difference == Inf ? "inf" : [format "%+.1f %%" [expr {$difference * 100}]]}]
         set bound [format "%.0f %%" [expr {[dict get $tolerance relative] * 100}]]
     }
-    format "%-10s %10.4g %10.4g %-3s %10s %6s  %s" $figure [expr {$predicted * $scale}] \
+    format "%-12s %10.4g %10.4g %-3s %10s %6s  %s" $figure [expr {$predicted * $scale}] \
         [expr {$simulated * $scale}] $unit $shown $bound $state
 }
 
-# prediction against .op of one netlist at one corner
+proc ::chimatch::check::finite {value} {
+    return [expr {[string is double -strict $value] && ![catch {expr {abs(double($value))}} size]
+        && $size != Inf}]
+}
+
+proc ::chimatch::check::label {frequency} {
+    return [format %gGHz [expr {$frequency / 1e9}]]
+}
+
+# names of the figures that the benches add
+proc ::chimatch::check::response_figures {} {
+    variable spots
+    set figures {}
+    dict for {kind frequencies} $spots {
+        foreach frequency $frequencies {
+            lappend figures ${kind}([label $frequency])
+        }
+    }
+    return [lappend figures iip3]
+}
+
+# value of a curve (frequency in Hz to dB) at a frequency, matched to 1 ppm
+proc ::chimatch::check::at {curve frequency what} {
+    if {[catch {dict size $curve}]} {
+        ::chimatch::fail "check: $what is not a list of frequencies and values"
+    }
+    dict for {point value} $curve {
+        if {[finite $point] && abs($point - $frequency) <= 1e-6 * $frequency} {
+            return $value
+        }
+    }
+    ::chimatch::fail "check: $what has no value at [label $frequency]"
+}
+
+# rows of the small-signal figures as {figure kind predicted simulated}; both
+# arguments hold s11, s21 and nf curves and iip3 in dBm
+proc ::chimatch::check::response_pairs {response simulated} {
+    variable spots
+    set rows {}
+    dict for {kind frequencies} $spots {
+        foreach source [list $response $simulated] side {predicted simulated} {
+            if {![dict exists $source $kind]} {
+                ::chimatch::fail "check: the $side response has no $kind"
+            }
+        }
+        foreach frequency $frequencies {
+            lappend rows [list ${kind}([label $frequency]) $kind \
+                [at [dict get $response $kind] $frequency "the predicted $kind"] \
+                [at [dict get $simulated $kind] $frequency "the simulated $kind"]]
+        }
+    }
+    foreach source [list $response $simulated] side {predicted simulated} {
+        if {![dict exists $source iip3]} {
+            ::chimatch::fail "check: the $side response has no iip3"
+        }
+    }
+    lappend rows [list iip3 iip3 [dict get $response iip3] [dict get $simulated iip3]]
+    return $rows
+}
+
+# level of each tone in dBm, from the two-tone deck's .param pdbm
+proc ::chimatch::check::tone_level {benchfile} {
+    set text [::chimatch::read_text $benchfile]
+    if {![regexp -nocase {(?n)^[ \t]*\.param[ \t]+pdbm[ \t]*=[ \t]*(\S+)} $text -> level]} {
+        ::chimatch::fail "check: $benchfile sets no .param pdbm, the level of each tone"
+    }
+    if {![finite $level]} {
+        ::chimatch::fail "check: .param pdbm of $benchfile is not a number ($level)"
+    }
+    return $level
+}
+
+# input-referred third-order intercept in dBm, from the output powers of one
+# tone and of its third-order product
+proc ::chimatch::check::iip3 {pdbm fund im3} {
+    foreach name {pdbm fund im3} {
+        if {![finite [set $name]]} {
+            ::chimatch::fail "check: $name of the two-tone is not a number ([set $name])"
+        }
+    }
+    return [expr {$pdbm + ($fund - $im3) / 2.0}]
+}
+
+# one figure of a bench run; sim::run keeps only lines with a number, so a
+# garbled value is looked up in the log to name it
+proc ::chimatch::check::bench_value {run name} {
+    set bench [dict get $run bench]
+    set figures [dict get $run figures]
+    if {[dict exists $figures $name]} {
+        set value [dict get $figures $name]
+        if {![finite $value]} {
+            ::chimatch::fail "check: $name of $bench is not a number ($value)"
+        }
+        return $value
+    }
+    set log [dict get $run log]
+    if {[file readable $log]} {
+        foreach line [split [::chimatch::read_text $log] \n] {
+            if {[regexp {^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$} $line -> found value] && $found eq $name} {
+                ::chimatch::fail "check: $name of $bench is not a number ($value), see $log"
+            }
+        }
+    }
+    ::chimatch::fail "check: $bench printed no $name, see $log"
+}
+
+proc ::chimatch::check::bench_name {kind frequency} {
+    return ${kind}_[format %.0f [expr {$frequency / 1e6}]]m_db
+}
+
+# simulated response from the runs of the three benches, in the form of the predicted one
+proc ::chimatch::check::simulated_response {runs pdbm} {
+    variable spots
+    variable bench_of
+    set result [dict create]
+    dict for {kind frequencies} $spots {
+        set run [dict get $runs [dict get $bench_of $kind]]
+        foreach frequency $frequencies {
+            dict set result $kind $frequency [bench_value $run [bench_name $kind $frequency]]
+        }
+    }
+    set twotone [dict get $runs twotone]
+    dict set result iip3 [iip3 $pdbm [bench_value $twotone fund_dbm] [bench_value $twotone im3_dbm]]
+    foreach name {k_min k_min_hz} {
+        dict set result $name [bench_value [dict get $runs sp] $name]
+    }
+    return $result
+}
+
+proc ::chimatch::check::stability_line {k_min frequency} {
+    foreach value [list $k_min $frequency] {
+        if {![finite $value]} {
+            ::chimatch::fail "check: the least Rollett K or its frequency is not a number ($value)"
+        }
+    }
+    format "least Rollett K %.3f at %.3g GHz, 0.05 to 6 GHz, not predicted" $k_min [expr {$frequency / 1e9}]
+}
+
+# a bench starts in a child tclsh that calls sim::run, so that the benches and
+# the .op run at once; the child gets a copy of the bench that sets num_threads=1,
+# because ngspice otherwise evaluates the devices on two threads
+proc ::chimatch::check::start {benchfile netlist corner folder} {
+    set text [::chimatch::read_text $benchfile]
+    if {![regexp {(?n)^[ \t]*set[ \t]+num_threads[ \t]*=[ \t]*1[ \t]*$} $text]} {
+        if {![regexp -nocase -indices {(?n)^\.control[ \t]*$} $text where]} {
+            ::chimatch::fail "check: $benchfile has no .control block to set num_threads=1 in"
+        }
+        set end [lindex $where 1]
+        set text [string cat [string range $text 0 $end] "\nset num_threads=1" [string range $text $end+1 end]]
+    }
+    file delete -force $folder
+    file mkdir [file join $folder bench]
+    set copy [file join $folder bench [file tail $benchfile]]
+    set handle [open $copy w]
+    puts -nonewline $handle $text
+    close $handle
+    set script [file join $folder child.tcl]
+    set handle [open $script w]
+    puts $handle [format {source %s
+set status [catch {::chimatch::sim::run %s %s %s %s} result options]
+puts [list $status $result [expr {$status ? [dict get $options -errorcode] : {}}]]} \
+        [list [file join $::chimatch::root tool chimatch.tcl]] [list $copy] [list [file normalize $netlist]] \
+        [list $corner] [list [file join $folder run]]]
+    close $handle
+    set pipe [open [list | [info nameofexecutable] $script 2> [file join $folder child.err]] r]
+    return [list $pipe $benchfile $folder]
+}
+
+# the sim::run result of a started bench, named after the bench, or its failure
+proc ::chimatch::check::finish {started} {
+    lassign $started pipe benchfile folder
+    set text [read $pipe]
+    if {[catch {close $pipe} message]} {
+        ::chimatch::fail "check: the run of $benchfile ended abnormally ($message), see [file join $folder child.err]"
+    }
+    if {[catch {llength $text} count] || $count != 3 || [lindex $text 0] ni {0 1}} {
+        ::chimatch::fail "check: the run of $benchfile returned nothing readable, see [file join $folder child.err]"
+    }
+    lassign $text status result code
+    if {$status} {
+        if {[lindex $code 0] eq "CHIMATCH"} {
+            ::chimatch::fail "check: $benchfile: $result"
+        }
+        ::chimatch::fail "check: the run of $benchfile failed: $result"
+    }
+    dict set result bench $benchfile
+    return $result
+}
+
+# prediction against .op of one netlist at one corner, and unless dc_only is
+# set, the predicted response against the sp, noise and two-tone benches
 proc ::chimatch::check::run {corner args} {
+    variable benches
     set root $::chimatch::root
-    set options [dict merge [dict create \
+    set defaults [dict create \
         netlist [file join $root build netlist chimatch_lna.spice] \
         schematic [file join $root build netlist chimatch_lna.spice] \
         pending [file join $root signoff pending] \
-        tables [::chimatch::tables::folder] sizes {}] $args]
+        tables [::chimatch::tables::folder] sizes {} dc_only 0 response {}]
+    if {[llength $args] % 2} {
+        ::chimatch::fail "check: options come in pairs: $args"
+    }
+    foreach name [dict keys $args] {
+        if {![dict exists $defaults $name]} {
+            ::chimatch::fail "check: unknown option $name (known: [dict keys $defaults])"
+        }
+    }
+    set options [dict merge $defaults $args]
+    set dc_only [dict get $options dc_only]
+    if {![string is boolean -strict $dc_only]} {
+        ::chimatch::fail "check: dc_only must be 0 or 1, not '$dc_only'"
+    }
     set netlist [dict get $options netlist]
     set view [view $netlist]
+    set folder [file join $root build check ${corner}_$view]
     set listed [listed [dict get $options pending] $corner $view]
     set prediction [::chimatch::predict::block $corner tables [dict get $options tables] sizes [dict get $options sizes]]
-    set measured [::chimatch::op::measure $netlist $corner [file join $root build check ${corner}_$view] \
-        [dict keys [dict get $prediction nets]]]
+
+    set started {}
+    if {$dc_only} {
+        # bench figures listed for this corner and view are judged by a full check only
+        foreach figure [response_figures] {
+            dict unset listed $figure
+        }
+    } else {
+        set response [dict get $options response]
+        if {$response eq {} && $view eq "schematic"} {
+            set response [::chimatch::response::block $prediction]
+        } elseif {$response eq {}} {
+            # a layout's own wiring capacitance is part of its prediction
+            set response [::chimatch::response::block $prediction netlist $netlist]
+        }
+        set pdbm [tone_level [file join $root [dict get $benches twotone]]]
+        ::chimatch::sim::corner $corner
+        if {![file readable $netlist]} {
+            ::chimatch::fail "netlist $netlist is missing"
+        }
+        dict for {name bench} $benches {
+            lappend started [start [file join $root $bench] $netlist $corner [file join $folder $name]]
+        }
+    }
+
+    try {
+        set measured [::chimatch::op::measure $netlist $corner $folder [dict keys [dict get $prediction nets]]]
+    } on error {message failure} {
+        foreach run $started {
+            catch {finish $run}
+        }
+        return -options $failure $message
+    }
+    set runs [dict create]
+    foreach name [dict keys $benches] run $started {
+        if {$run ne {}} {
+            dict set runs $name [finish $run]
+        }
+    }
+
     set names [design_names [dict get $options schematic] [dict get $measured devices]]
-    set rows [lmap row [pairs $prediction [simulated $measured $names] [dict get $measured nets] \
-        [expr {[dict get $measured idd_ma] * 1e-3}]] {judge $row}]
-    lassign [verdict $rows $listed $corner $view] rows errors
-    return [dict create corner $corner view $view rows $rows errors $errors prediction $prediction]
+    set pairs [pairs $prediction [simulated $measured $names] [dict get $measured nets] \
+        [expr {[dict get $measured idd_ma] * 1e-3}]]
+    set result [dict create corner $corner view $view prediction $prediction]
+    if {!$dc_only} {
+        set simulated [simulated_response $runs $pdbm]
+        lappend pairs {*}[response_pairs $response $simulated]
+        dict set result response $response
+        dict set result simulated $simulated
+        dict set result seconds [dict map {name run} $runs {dict get $run seconds}]
+    }
+    lassign [verdict [lmap row $pairs {judge $row}] $listed $corner $view] rows errors
+    dict set result rows $rows
+    dict set result errors $errors
+    return $result
 }
 
 proc ::chimatch::check::report {result} {
+    variable differences
     set lines [list "check of the prediction, corner [dict get $result corner], [dict get $result view] netlist" \
-        [format "%-10s %10s %10s %-3s %10s %6s  %s" figure predicted simulated "" difference bound state]]
+        [format "%-12s %10s %10s %-3s %10s %6s  %s" figure predicted simulated "" difference bound state]]
     set counts [dict create held 0 missed 0 listed 0]
-    foreach row [dict get $result rows] {
+    set rows [dict get $result rows]
+    foreach row $rows {
         lappend lines [format_row $row]
         dict incr counts [lindex $row end]
     }
     foreach kind {id gm} {
-        set row [worst [dict get $result rows] $kind]
+        set row [worst $rows $kind]
         lappend lines [format "worst %s: %s %+.1f %%" $kind [lindex $row 0] [expr {[lindex $row 4] * 100}]]
+    }
+    if {[dict exists $result simulated]} {
+        foreach kind {s11 s21 nf iip3} {
+            set row [worst $rows $kind]
+            lassign [dict get $differences $kind] scale unit shown_format
+            lappend lines [format "worst %s: %s $shown_format %s" $kind [lindex $row 0] [expr {[lindex $row 4] * $scale}] $unit]
+        }
+        lappend lines [stability_line [dict get $result simulated k_min] [dict get $result simulated k_min_hz]]
+        lappend lines [join [lmap {name seconds} [dict get $result seconds] {format "%s %.1f s" $name $seconds}] ", "]
     }
     lappend lines "[dict get $counts held] held, [dict get $counts listed] listed misses, [dict get $counts missed] unlisted misses"
     foreach error [dict get $result errors] {

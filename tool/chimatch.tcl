@@ -84,6 +84,7 @@ source [file join [file dirname [info script]] inductor.tcl]
 source [file join [file dirname [info script]] dcpoint.tcl]
 source [file join [file dirname [info script]] split.tcl]
 source [file join [file dirname [info script]] predict.tcl]
+source [file join [file dirname [info script]] response.tcl]
 source [file join [file dirname [info script]] check.tcl]
 source [file join [file dirname [info script]] cli.tcl]
 

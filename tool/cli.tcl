@@ -7,12 +7,15 @@ commands:
   tables ?--jobs n? ?--corners names? ?--kit name?
                       device, noise and resistor tables of every corner into build/tables/
   size                not built yet
-  predict ?--corner name?
+  predict ?--corner name? ?--netlist file?
                       operating point of every transistor from the tables and the sizes,
-                      into build/predict/
-  check ?--corner name? ?--netlist file?
-                      the prediction against .op, held against the tolerances and
-                      against the predict: rows of signoff/pending
+                      and from it Zin, S11, S21, NF with its terms and IIP3 with each
+                      device's products, into build/predict/; an extracted netlist adds
+                      its wiring capacitance
+  check ?--corner name? ?--netlist file? ?--dc-only?
+                      the prediction against .op and the sp, noise and two-tone
+                      benches, held against the tolerances and against the predict:
+                      rows of signoff/pending; --dc-only leaves out the benches
   op ?--corner name? ?--netlist file?
                       operating point of every transistor into build/op/
   sim bench ?--corner name? ?--netlist file?
@@ -188,21 +191,42 @@ proc ::chimatch::cli::tables {args} {
 }
 
 proc ::chimatch::cli::predict {args} {
-    set options [options $args [dict create corner tt_27]]
+    set options [options $args [dict create corner tt_27 netlist {}]]
     set corner [dict get $options corner]
     set prediction [::chimatch::predict::block $corner]
     set path [::chimatch::predict::write $prediction [file join [::chimatch::predict::folder] $corner.tsv]]
     puts [::chimatch::predict::summary $prediction]
+    puts "written to $path"
+
+    set name ${corner}_response.txt
+    if {[dict get $options netlist] ne {}} {
+        set response [::chimatch::response::block $prediction netlist [dict get $options netlist]]
+        set name ${corner}_response_[file tail [file dirname [file normalize [dict get $options netlist]]]].txt
+    } else {
+        set response [::chimatch::response::block $prediction]
+    }
+    set text [::chimatch::response::report $response]
+    if {[dict exists $response extra]} {
+        set wires [lmap {net farads} [dict get $response extra] {format "%s %.1f fF" $net [expr {$farads * 1e15}]}]
+        append text "\nwiring capacitance of [dict get $options netlist]: [join $wires {, }]"
+    }
+    set path [file join [::chimatch::predict::folder] $name]
+    set handle [open $path w]
+    puts $handle "# chimatch small-signal prediction, written by chimatch predict"
+    puts $handle $text
+    close $handle
+    puts "\n$text"
     puts "written to $path"
     return 0
 }
 
 proc ::chimatch::cli::check {args} {
     set root $::chimatch::root
-    set options [options $args [dict create corner tt_27 \
+    set dc_only [expr {"--dc-only" in $args}]
+    set options [options [lsearch -all -inline -not -exact $args --dc-only] [dict create corner tt_27 \
         netlist [file join $root build netlist chimatch_lna.spice]]]
     set corner [dict get $options corner]
-    set result [::chimatch::check::run $corner netlist [dict get $options netlist]]
+    set result [::chimatch::check::run $corner netlist [dict get $options netlist] dc_only $dc_only]
     set text [::chimatch::check::report $result]
     set path [file join $root build check [dict get $result corner]_[dict get $result view].txt]
     file mkdir [file dirname $path]

@@ -1,5 +1,5 @@
 namespace eval ::chimatch::lookup {
-    variable names {id gm gmb gds cgs cgd cgg cdb csb vth gmid ft d2id d3id}
+    variable names {id gm gmb gds cgs cgd cgg cdb csb vth gmid ft d2id d3id cgso cgdo}
     variable loaded
 }
 
@@ -219,6 +219,21 @@ proc ::chimatch::lookup::sweep {table flavour length vsb vds column} {
 }
 
 # VGS at a gm/ID on the branch above weak inversion, where gm/ID falls as VGS rises
+# the greatest gm/ID on the falling run from the top of the VGS sweep
+proc ::chimatch::lookup::peak_gmid {table flavour length vsb vds} {
+    lassign [sweep $table $flavour $length $vsb $vds gmid] grid values
+    set peak [lindex $values end]
+    if {$peak eq "nan"} {
+        ::chimatch::fail "$flavour has no gm/ID at the top of its sweep"
+    }
+    for {set k [expr {[llength $values] - 2}]} {$k >= 0} {incr k -1} {
+        set lower [lindex $values $k]
+        if {$lower eq "nan" || $lower < [lindex $values [expr {$k + 1}]]} break
+        set peak $lower
+    }
+    return $peak
+}
+
 proc ::chimatch::lookup::vgs_for_gmid {table flavour length vsb vds gmid} {
     if {![string is double -strict $gmid] || $gmid <= 0} {
         ::chimatch::fail "gm/ID '$gmid' is not a positive number"
@@ -256,6 +271,35 @@ proc ::chimatch::lookup::density {table flavour length vsb vds gmid} {
 }
 
 # resistor table of one corner as model -> {length resistance ...}, in rising length
+# rows of a passive table as {model number ...}: the header checked, and every
+# field after the model a positive number
+proc ::chimatch::lookup::passive_rows {path what header corner} {
+    if {![file readable $path]} {
+        ::chimatch::fail "no $what table for corner $corner ($path); run chimatch tables"
+    }
+    set lines [split [string trim [::chimatch::read_text $path]] \n]
+    if {[string index [lindex $lines 0] 0] ne "#" || [split [lindex $lines 1] \t] ne $header} {
+        ::chimatch::fail "$path does not start with the $what table header"
+    }
+    set rows {}
+    set number 2
+    foreach line [lrange $lines 2 end] {
+        incr number
+        set fields [split $line \t]
+        set good [expr {[llength $fields] == [llength $header]}]
+        foreach field [lrange $fields 1 end] {
+            if {![string is double -strict $field] || $field <= 0} {
+                set good 0
+            }
+        }
+        if {!$good} {
+            ::chimatch::fail "$path line $number: cannot read '$line'"
+        }
+        lappend rows $fields
+    }
+    return $rows
+}
+
 proc ::chimatch::lookup::resistors {corner {folder {}}} {
     variable loaded
     if {$folder eq {}} {
@@ -265,23 +309,9 @@ proc ::chimatch::lookup::resistors {corner {folder {}}} {
     if {[info exists loaded($path)]} {
         return $loaded($path)
     }
-    if {![file readable $path]} {
-        ::chimatch::fail "no resistor table for corner $corner ($path); run chimatch tables"
-    }
-    set lines [split [string trim [::chimatch::read_text $path]] \n]
-    if {[string index [lindex $lines 0] 0] ne "#" || [split [lindex $lines 1] \t] ne [::chimatch::tables::resistor_header]} {
-        ::chimatch::fail "$path does not start with the resistor table header"
-    }
     set rows [dict create]
-    set number 2
-    foreach line [lrange $lines 2 end] {
-        incr number
-        set fields [split $line \t]
+    foreach fields [passive_rows $path resistor [::chimatch::tables::resistor_header] $corner] {
         lassign $fields model length resistance
-        if {[llength $fields] != 3 || ![string is double -strict $length] || ![string is double -strict $resistance]
-                || $length <= 0 || $resistance <= 0} {
-            ::chimatch::fail "$path line $number: cannot read '$line'"
-        }
         dict lappend rows $model [list $length $resistance]
     }
     set table [dict create]
@@ -307,4 +337,141 @@ proc ::chimatch::lookup::resistance {table model length} {
     set r0 [dict get $points $l0]
     set r1 [dict get $points $l1]
     return [expr {$r0 + ($r1 - $r0) * $weight}]
+}
+
+# capacitor table of one corner as model -> {width length capacitance ...}
+proc ::chimatch::lookup::capacitors {corner {folder {}}} {
+    variable loaded
+    if {$folder eq {}} {
+        set folder [::chimatch::tables::folder]
+    }
+    set path [file join $folder capacitors_$corner.tsv]
+    if {[info exists loaded($path)]} {
+        return $loaded($path)
+    }
+    set table [dict create]
+    foreach fields [passive_rows $path capacitor [::chimatch::tables::capacitor_header] $corner] {
+        lassign $fields model width length capacitance
+        dict set table $model [list $width $length] $capacitance
+    }
+    set loaded($path) $table
+    return $table
+}
+
+# area and perimeter make the capacitance bilinear in width and length, so the
+# grid is interpolated in both and never extrapolated
+proc ::chimatch::lookup::capacitance {table model width length} {
+    if {![dict exists $table $model]} {
+        ::chimatch::fail "the capacitor table has no $model"
+    }
+    set points [dict get $table $model]
+    set sides [lsort -real -unique [concat {*}[dict keys $points]]]
+    lassign [bracket $sides $width "width of $model" um] w0 w1 u
+    lassign [bracket $sides $length "length of $model" um] l0 l1 v
+    foreach corner [list [list $w0 $l0] [list $w0 $l1] [list $w1 $l0] [list $w1 $l1]] {
+        if {![dict exists $points $corner]} {
+            ::chimatch::fail "the capacitor table of $model has no point at w = [lindex $corner 0], l = [lindex $corner 1]"
+        }
+    }
+    set c00 [dict get $points [list $w0 $l0]]
+    set c01 [dict get $points [list $w0 $l1]]
+    set c10 [dict get $points [list $w1 $l0]]
+    set c11 [dict get $points [list $w1 $l1]]
+    return [expr {(1 - $u) * (1 - $v) * $c00 + (1 - $u) * $v * $c01 + $u * (1 - $v) * $c10 + $u * $v * $c11}]
+}
+
+# noise table of one corner as device -> length -> gm/ID -> frequency -> {sid flicker gamma}
+proc ::chimatch::lookup::noise {corner {folder {}}} {
+    variable loaded
+    if {$folder eq {}} {
+        set folder [::chimatch::tables::folder]
+    }
+    set path [file join $folder noise_$corner.tsv]
+    if {[info exists loaded($path)]} {
+        return $loaded($path)
+    }
+    if {![file readable $path]} {
+        ::chimatch::fail "no noise table for corner $corner ($path); run chimatch tables"
+    }
+    set lines [split [string trim [::chimatch::read_text $path]] \n]
+    if {[string index [lindex $lines 0] 0] ne "#" || [lindex $lines 1] ne [join [::chimatch::tables::noise_header] \t]} {
+        ::chimatch::fail "$path does not start with the noise table header"
+    }
+    set table [dict create]
+    set number 2
+    foreach line [lrange $lines 2 end] {
+        incr number
+        set fields [split $line \t]
+        lassign $fields device length width vds gmid vgs id gm frequency sid flicker gamma
+        set readable [expr {[llength $fields] == [llength [::chimatch::tables::noise_header]]}]
+        foreach field [lrange $fields 1 end] {
+            if {![::chimatch::paths::finite $field]} {
+                set readable 0
+            }
+        }
+        if {!$readable || $length <= 0 || $gmid <= 0 || $frequency <= 0 || $gamma < 0
+                || $flicker < 0 || $sid <= $flicker} {
+            ::chimatch::fail "$path line $number: cannot read '$line'"
+        }
+        lassign [lmap value [list $length $gmid $frequency] {expr {double($value)}}] length gmid frequency
+        if {[dict exists $table $device $length $gmid $frequency]} {
+            ::chimatch::fail [format "%s line %d: %s at l = %g um, gm/ID %g and %g Hz is given twice" \
+                $path $number $device $length $gmid $frequency]
+        }
+        dict set table $device $length $gmid $frequency [list $sid $flicker $gamma]
+    }
+    if {[dict size $table] == 0} {
+        ::chimatch::fail "$path has no rows"
+    }
+    set loaded($path) $table
+    return $table
+}
+
+# channel gamma and flicker share (sid_flicker over the channel part) at a gm/ID,
+# both mixed linearly in gm/ID and read at the nearest table frequency at or below
+# frequency, from which the flicker share falls as 1/f
+proc ::chimatch::lookup::gamma {noise flavour length gmid frequency} {
+    set device $flavour
+    # fingers that the table lacks are read from the flavour's 5 um entry
+    if {![dict exists $noise $device] && [dict exists $noise [::chimatch::tables::model $flavour]]} {
+        set device [::chimatch::tables::model $flavour]
+    }
+    if {![dict exists $noise $device]} {
+        ::chimatch::fail "the noise table has no $flavour"
+    }
+    if {![::chimatch::paths::finite $length]} {
+        ::chimatch::fail "length '$length' of $flavour is not a number"
+    }
+    set bylength {}
+    dict for {tablelength entry} [dict get $noise $device] {
+        if {abs($tablelength - $length) <= 1e-9 * $tablelength} {
+            set bylength $entry
+        }
+    }
+    if {$bylength eq {}} {
+        ::chimatch::fail "the noise table has no $device at l = $length um (lengths: [lmap at [lsort -real [dict keys [dict get $noise $device]]] {format %g $at}])"
+    }
+    if {![::chimatch::paths::finite $frequency] || $frequency <= 0} {
+        ::chimatch::fail "frequency '$frequency' is not a positive number"
+    }
+    lassign [bracket [dict keys $bylength] $gmid "$device (l = $length um) gm/ID" 1/V] low high weight
+
+    set result {}
+    foreach point [list $low $high] {
+        set byfrequency [dict get $bylength $point]
+        set below [lmap at [lsort -real [dict keys $byfrequency]] {
+            if {$at > $frequency * (1 + 1e-9)} continue
+            set at
+        }]
+        if {$below eq {}} {
+            set listed [lmap at [lsort -real [dict keys $byfrequency]] {format %g $at}]
+            ::chimatch::fail [format "%g Hz is below the frequencies of the noise table (%s Hz)" $frequency $listed]
+        }
+        set at [lindex $below end]
+        lassign [dict get $byfrequency $at] sid flicker gamma
+        lappend result [list $gamma [expr {$flicker / ($sid - $flicker) * $at / $frequency}]]
+    }
+    lassign $result lower upper
+    return [dict create gamma [mix [lindex $lower 0] [lindex $upper 0] $weight] \
+        flicker [mix [lindex $lower 1] [lindex $upper 1] $weight]]
 }

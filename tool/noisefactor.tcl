@@ -159,3 +159,41 @@ proc ::chimatch::noisefactor::figure {args} {
     }
     return [expr {10 * log10($factor)}]
 }
+
+# short-circuit noise current at the port of the active inductor, per source, in A^2/Hz.
+# gmb11 is accepted but drops out, because the source of M11 is on vss.
+proc ::chimatch::noisefactor::inductor_noise {args} {
+    variable boltzmann
+    take inductor_noise $args {f nonnegative temperature positive
+        gm7 positive gds7 nonnegative gamma7 nonnegative gm8 nonnegative gds8 nonnegative gamma8 nonnegative
+        gm9 nonnegative gmb9 nonnegative gds9 nonnegative gamma9 nonnegative
+        gm10 nonnegative gds10 nonnegative gamma10 nonnegative
+        gm11 positive gmb11 nonnegative gds11 nonnegative gamma11 nonnegative
+        r5 positive r6 positive ct nonnegative cy nonnegative}
+    set thermal [expr {4 * $boltzmann * $temperature}]
+    set omega [expr {2 * acos(-1) * $f}]
+
+    # node admittances
+    set gx [square [list [expr {$gm7 + $gds7 + $gds8}] [expr {$omega * $ct}]]]
+    set ry [::chimatch::inductor::load_y [dict create r6 $r6 gm11 $gm11 gds11 $gds11 gds10 $gds10]]
+    set gy [square [list [expr {1.0 / $ry}] [expr {$omega * $cy}]]]
+    set degeneration [expr {1 + ($gm9 + $gmb9 + $gds9) * $r5}]
+    set drive9 [expr {$gm9 / $degeneration}]
+
+    # current into y, then into x, to the port
+    set from_y [expr {$drive9 * $drive9 / $gy}]
+    set from_x [expr {$gm10 * $gm10 * $from_y / $gx}]
+
+    # M11 and R6 reach y through the divider of R6 and the diode
+    set diode [expr {($gm11 + $gds11) * $r6}]
+    set noise [dict create \
+        m7 [expr {$thermal * $gamma7 * $gm7 * $from_x}] \
+        m8 [expr {$thermal * $gamma8 * $gm8 * $from_x}] \
+        m9 [expr {$thermal * $gamma9 * $gm9 / ($degeneration * $degeneration)}] \
+        m10 [expr {$thermal * $gamma10 * $gm10 * $from_y}] \
+        m11 [expr {$thermal * $gamma11 * $gm11 / (1 + $diode) ** 2 * $from_y}] \
+        r5 [expr {$thermal / $r5 * (($degeneration - 1) / $degeneration) ** 2}] \
+        r6 [expr {$thermal / $r6 * ($diode / (1 + $diode)) ** 2 * $from_y}]]
+    dict set noise total [::tcl::mathop::+ {*}[dict values $noise]]
+    return $noise
+}

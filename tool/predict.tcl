@@ -1,5 +1,7 @@
 namespace eval ::chimatch::predict {
     variable columns {id gm gmb gds cgg cgs cgd cdb csb}
+    # kept in each record for the small-signal and distortion terms, not written
+    variable extra {cgso cgdo d2id d3id}
     variable transistors {MREFN MREFP M1 M12 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 MDEC}
     variable nets {vbn vbp g2 in s12 d2 d3 out}
     # resistors that carry no DC current: the gate lines, the self-bias of M3
@@ -139,6 +141,7 @@ proc ::chimatch::predict::solve {table resistors sizes vdd} {
 # every transistor's operating point from the tables, the nets and the supply current
 proc ::chimatch::predict::block {corner args} {
     variable columns
+    variable extra
     variable idle
     set options [dict merge [dict create tables [::chimatch::tables::folder] sizes {}] $args]
     set vdd [dict get [::chimatch::sim::corner $corner] vdd]
@@ -156,8 +159,8 @@ proc ::chimatch::predict::block {corner args} {
     dict for {name terminals} [dict get $solution bias] {
         lassign $terminals vsb vds vgs
         lassign [dict get $solution devices $name] flavour length fingers
-        set record [dict create model $flavour fingers $fingers vgs $vgs vds $vds vsb $vsb]
-        foreach column $columns {
+        set record [dict create model $flavour length $length fingers $fingers vgs $vgs vds $vds vsb $vsb]
+        foreach column [concat $columns $extra] {
             if {$column eq "id"} {
                 set value [::chimatch::dcpoint::current $table [dict get $solution devices $name] $vsb $vds $vgs]
             } else {
@@ -165,13 +168,16 @@ proc ::chimatch::predict::block {corner args} {
             }
             dict set record $column $value
         }
+        dict set record taylor [taylor $table [dict get $solution devices $name] $vsb $vds $vgs]
         dict set records $name $record
     }
     # the decoupling device has no drain-source voltage and carries no current
-    set record [dict create model [dict get $sizes MDEC.model] fingers nan vgs $vdd vds 0.0 vsb 0.0]
-    foreach column $columns {
-        dict set record $column [if {$column in {id gm gmb gds}} {string cat 0.0} else {string cat nan}]
+    set record [dict create model [dict get $sizes MDEC.model] length [dict get $sizes MDEC.l] fingers nan \
+        vgs $vdd vds 0.0 vsb 0.0]
+    foreach column [concat $columns $extra] {
+        dict set record $column [if {$column in {id gm gmb gds d2id d3id}} {string cat 0.0} else {string cat nan}]
     }
+    dict set record taylor [dict create uu 0.0 uw 0.0 ww 0.0 uuu 0.0 uuw 0.0 uww 0.0 www 0.0]
     dict set records MDEC $record
 
     set nets [dict get $solution nets]
@@ -180,7 +186,53 @@ proc ::chimatch::predict::block {corner args} {
     foreach name {MREFP M1 M2 M4 M6 M7 M10} {
         set idd [expr {$idd + [dict get $records $name id]}]
     }
-    return [dict create corner $corner vdd $vdd transistors $records nets $nets idd $idd]
+    foreach name $idle {
+        if {[string match res_*high_po_* [dict get $sizes $name.model]]} {
+            dict set r $name [resistor $resistors $sizes $name]
+        }
+    }
+    set capacitors [dict create]
+    set mim [::chimatch::lookup::capacitors $corner [dict get $options tables]]
+    foreach key [lsort [dict keys $sizes C*.w]] {
+        set name [lindex [split $key .] 0]
+        foreach field {l mult} {
+            if {![dict exists $sizes $name.$field]} {
+                ::chimatch::fail "predict: the sizes have no $name.$field"
+            }
+        }
+        dict set capacitors $name [expr {[dict get $sizes $name.mult] * [::chimatch::lookup::capacitance $mim \
+            cap_mim_m3_1 [dict get $sizes $name.w] [dict get $sizes $name.l]]}]
+    }
+    return [dict create corner $corner vdd $vdd temperature [dict get [::chimatch::sim::corner $corner] temp] \
+        transistors $records nets $nets idd $idd resistors $r capacitors $capacitors]
+}
+
+# drain current derivatives of a whole device in its gate (u) and drain (w)
+# voltages: along VGS from the table's columns, along VDS by central differences
+# one grid step apart, because the table is linear between its VDS lines; the
+# step shrinks near either end of the grid
+proc ::chimatch::predict::taylor {table device vsb vds vgs} {
+    lassign $device flavour length fingers
+    set bylength [dict get $table $flavour]
+    set byvsb [dict get $bylength [lindex [dict keys $bylength] 0]]
+    set lines [lsort -real [dict keys [dict get $byvsb [lindex [dict keys $byvsb] 0]]]]
+    set h [expr {min([lindex $lines 1] - [lindex $lines 0], $vds - [lindex $lines 0], [lindex $lines end] - $vds)}]
+    if {$h < 1e-3} {
+        ::chimatch::fail [format "predict: VDS %.3f V of a %s device leaves no room for its derivatives" $vds $flavour]
+    }
+    foreach column {gm gds d2id d3id} {
+        foreach {key at} [list low [expr {$vds - $h}] mid $vds high [expr {$vds + $h}]] {
+            set ${column}($key) [expr {$fingers * [::chimatch::lookup::value $table $flavour $length $vsb $at $vgs $column]}]
+        }
+    }
+    return [dict create \
+        uu $d2id(mid) \
+        uw [expr {($gm(high) - $gm(low)) / (2 * $h)}] \
+        ww [expr {($gds(high) - $gds(low)) / (2 * $h)}] \
+        uuu $d3id(mid) \
+        uuw [expr {($d2id(high) - $d2id(low)) / (2 * $h)}] \
+        uww [expr {($gm(high) - 2 * $gm(mid) + $gm(low)) / ($h * $h)}] \
+        www [expr {($gds(high) - 2 * $gds(mid) + $gds(low)) / ($h * $h)}]]
 }
 
 # tab-separated prediction in the units of the .op table

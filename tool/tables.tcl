@@ -1,11 +1,12 @@
 namespace eval ::chimatch::tables {
     variable flavours {nfet_01v8 n nfet_01v8_lvt l pfet_01v8 p}
-    variable parameters {id gm gmbs gds cgs cgd cgg capbd capbs vth}
+    variable parameters {id gm gmbs gds cgs cgd cgg capbd capbs vth cgso cgdo}
     variable columns {
         device device {} l l[um] {} w w[um] {} vsb vsb[V] {} vds vds[V] {} vgs vgs[V] {}
         id id[A] {} gm gm[S] {} gmb gmb[S] {} gds gds[S] {}
         cgs cgs[F] {} cgd cgd[F] {} cgg cgg[F] {} cdb cdb[F] {} csb csb[F] {} vth vth[V] {}
         gmid gmid[1/V] {} ft ft[Hz] {} d2id d2id[A/V2] {} d3id d3id[A/V3] {}
+        cgso cgso[F] {} cgdo cgdo[F] {}
     }
     variable boltzmann 1.380649e-23
 }
@@ -31,6 +32,7 @@ proc ::chimatch::tables::config {{path {}}} {
             dict set result $name [$child eval [list array get $name]]
         }
         dict set result resistors [$child eval {array get resistors}]
+        dict set result capacitors [$child eval {array get capacitors}]
         set result
     } result]
     interp delete $child
@@ -97,24 +99,71 @@ proc ::chimatch::tables::config {{path {}}} {
     return $result
 }
 
+# one operating point of a deck of passives, each printed by its lines
+proc ::chimatch::tables::op_deck {title corner elements prints} {
+    set kit [::chimatch::require_kit $::chimatch::kit]
+    set lines [list "* chimatch $title, corner [dict get $corner name]" \
+        ".lib $kit/libs.tech/combined/sky130.lib.spice [dict get $corner process]" \
+        ".temp [dict get $corner temp]" {*}$elements ".control" "op" {*}$prints ".endc" ".end"]
+    return [join $lines \n]
+}
+
 # one operating point of each listed resistor length, 0.1 V across it
 proc ::chimatch::tables::resistor_deck {config corner} {
-    set kit [::chimatch::require_kit $::chimatch::kit]
-    set lines [list "* chimatch resistor table, corner [dict get $corner name]" \
-        ".lib $kit/libs.tech/combined/sky130.lib.spice [dict get $corner process]" \
-        ".temp [dict get $corner temp]"]
+    set elements {}
     set prints {}
     set index 0
     foreach model [lsort [dict keys [dict get $config resistors]]] {
         foreach length [dict get $config resistors $model] {
-            lappend lines "vr$index r$index 0 0.1" \
+            lappend elements "vr$index r$index 0 0.1" \
                 "xr$index r$index 0 0 sky130_fd_pr__$model l=$length mult=1 m=1"
             lappend prints "let resistance$index = 0.1/abs(i(vr$index))" "print resistance$index"
             incr index
         }
     }
-    lappend lines ".control" "op" {*}$prints ".endc" ".end"
-    return [join $lines \n]
+    return [op_deck "resistor table" $corner $elements $prints]
+}
+
+# one operating point of every pair of listed sides; the capacitance is
+# bilinear in width and length, so this grid serves every size between its ends
+proc ::chimatch::tables::capacitor_deck {config corner} {
+    set elements {}
+    set prints {}
+    set index 0
+    foreach model [lsort [dict keys [dict get $config capacitors]]] {
+        foreach width [dict get $config capacitors $model] {
+            foreach length [dict get $config capacitors $model] {
+                lappend elements "vc$index c$index 0 0.9" \
+                    "xc$index c$index 0 sky130_fd_pr__$model w=$width l=$length mf=1"
+                lappend prints "let capacitance$index = @c.xc$index.c1\[capacitance\]" "print capacitance$index"
+                incr index
+            }
+        }
+    }
+    return [op_deck "capacitor table" $corner $elements $prints]
+}
+
+proc ::chimatch::tables::capacitor_header {} {
+    return [list device w\[um\] l\[um\] c\[F\]]
+}
+
+proc ::chimatch::tables::capacitor_rows {config logfile} {
+    set log [::chimatch::read_text $logfile]
+    set rows {}
+    set index 0
+    foreach model [lsort [dict keys [dict get $config capacitors]]] {
+        foreach width [dict get $config capacitors $model] {
+            foreach length [dict get $config capacitors $model] {
+                if {![regexp -line "^capacitance$index = (\\S+)\$" $log -> value]
+                        || ![string is double -strict $value] || $value <= 0} {
+                    ::chimatch::fail "$logfile: no capacitance of $model at w = $width, l = $length"
+                }
+                lappend rows [list $model $width $length [format %.6g $value]]
+                incr index
+            }
+        }
+    }
+    return $rows
 }
 
 proc ::chimatch::tables::resistor_header {} {
@@ -205,9 +254,15 @@ proc ::chimatch::tables::dc_deck {config corner} {
     }
     set step [dict get $config grid vgs_step]
     set vdstep [dict get $config grid vds_step]
-    lappend lines ".control" "set num_threads=1" "save [join $saves]" \
+    # a command takes at most about a thousand words, so the vectors are saved in
+    # several lines and the plot is written whole
+    lappend lines ".control" "set num_threads=1"
+    for {set first 0} {$first < [llength $saves]} {incr first 200} {
+        lappend lines "save [join [lrange $saves $first [expr {$first + 199}]]]"
+    }
+    lappend lines \
         "dc vgs 0 $vdd $step vds 0 $vdd $vdstep" \
-        "set filetype=ascii" "write dc.raw [join $saves]" ".endc" ".end"
+        "set filetype=ascii" "write dc.raw" ".endc" ".end"
     return [join $lines \n]
 }
 
@@ -337,7 +392,7 @@ proc ::chimatch::tables::dc_rows {raw config} {
                 }
                 set row [list $flavour $length $width $vsb \
                     [format %.4g [expr {abs([lindex $vds $at])}]] [format %.4g [expr {abs([lindex $vgs $at])}]]]
-                foreach value [list $id $gm $gmbs $gds $cgs $cgd $cgg $capbd $capbs $vth $gmid $ft $d2 $d3] {
+                foreach value [list $id $gm $gmbs $gds $cgs $cgd $cgg $capbd $capbs $vth $gmid $ft $d2 $d3 $cgso $cgdo] {
                     lappend row [number $value]
                 }
                 lappend rows $row
@@ -566,6 +621,10 @@ proc ::chimatch::tables::build {args} {
             lappend runs [list [deck_file [file join $out run_resistors_$name] resistors.sp \
                 [resistor_deck $config [dict get $corners $name]]]]
         }
+        if {[dict size [dict get $config capacitors]]} {
+            lappend runs [list [deck_file [file join $out run_capacitors_$name] capacitors.sp \
+                [capacitor_deck $config [dict get $corners $name]]]]
+        }
     }
     set started [clock milliseconds]
     run_decks $runs [dict get $options jobs]
@@ -583,8 +642,12 @@ proc ::chimatch::tables::build {args} {
         foreach key [lsort [dict keys [dict get $config devices] *.lengths]] {
             set flavour [string range $key 0 end-8]
             foreach length [dict get $config devices $key] {
+                # a gm/ID above the device's peak has no bias, so it is left out,
+                # and the lookup fails for a device that needs it
+                set point [list $flavour $length 0.0 [dict get $config noise vds]]
+                set peak [::chimatch::lookup::peak_gmid $table {*}$point]
                 foreach gmid [dict get $config noise gmid] {
-                    set point [list $flavour $length 0.0 [dict get $config noise vds]]
+                    if {$gmid > $peak} continue
                     set vgs [::chimatch::lookup::vgs_for_gmid $table {*}$point $gmid]
                     set id [::chimatch::lookup::value $table {*}$point $vgs id]
                     set gm [::chimatch::lookup::value $table {*}$point $vgs gm]
@@ -608,6 +671,11 @@ proc ::chimatch::tables::build {args} {
             set title "chimatch resistor table, corner $name ([dict get $corner process], [dict get $corner temp] C), written by chimatch tables"
             write_table [file join $out resistors_$name.tsv] $title [resistor_header] \
                 [resistor_rows $config [file join $out run_resistors_$name ngspice.out]]
+        }
+        if {[dict size [dict get $config capacitors]]} {
+            set title "chimatch capacitor table, corner $name ([dict get $corner process], [dict get $corner temp] C), written by chimatch tables"
+            write_table [file join $out capacitors_$name.tsv] $title [capacitor_header] \
+                [capacitor_rows $config [file join $out run_capacitors_$name ngspice.out]]
         }
     }
     return [expr {([clock milliseconds] - $started) / 1000.0}]

@@ -42,6 +42,11 @@ let cbs6 = @m.xdut.xm6.msky130_fd_pr__nfet_01v8[capbs]
 let gm12 = @m.xdut.xm12.msky130_fd_pr__nfet_01v8[gm]
 let gmb12 = @m.xdut.xm12.msky130_fd_pr__nfet_01v8[gmbs]
 let gds12 = @m.xdut.xm12.msky130_fd_pr__nfet_01v8[gds]
+let gm7 = @m.xdut.xai.xm7.msky130_fd_pr__pfet_01v8[gm]
+let gm8 = @m.xdut.xai.xm8.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm9 = @m.xdut.xai.xm9.msky130_fd_pr__nfet_01v8[gm]
+let gm10 = @m.xdut.xai.xm10.msky130_fd_pr__pfet_01v8[gm]
+let gm11 = @m.xdut.xai.xm11.msky130_fd_pr__nfet_01v8[gm]
 let r1 = @r.xdut.xr1.x0.rbody[resistance] + @r.xdut.xr1.x0.rhead[resistance]
 let r3 = @r.xdut.xr3.x0.rbody[resistance] + @r.xdut.xr3.x0.rhead[resistance]
 let r12 = @r.xdut.xr12.x0.rbody[resistance] + @r.xdut.xr12.x0.rhead[resistance]
@@ -50,6 +55,7 @@ let c4 = @c.xdut.xc4.c1[capacitance]
 * the kit's BSIM4 reports overlap capacitances (cgso, cgdo) apart from cgs and cgd
 print gm1 gds1 cbd1 cgd1 gm2 gmb2 gds2 cgs2 cgd2 cgb2 cbd2 gm3 gds3 cgg3 gm4 gds4 cgg4
 print gm5 gds5 cbd5 cgd5 gm6 gmb6 gds6 cgs6 cgd6 cbs6 gm12 gmb12 gds12 r1 r3 r12 c3 c4
+print gm7 gm8 gm9 gm10 gm11
 
 let v_vdd = v(vdd)
 let v_in = v(in)
@@ -62,7 +68,11 @@ let v_g4 = v(xdut.g4)
 let v_d3 = v(xdut.d3)
 let v_vbn = v(xdut.vbn)
 let v_s12 = v(xdut.s12)
-print v_vdd v_in v_out v_g1 v_g2 v_d2 v_g3 v_g4 v_d3 v_vbn v_s12
+let v_x = v(xdut.xai.x)
+let v_y = v(xdut.xai.y)
+let v_z = v(xdut.xai.z)
+let v_s9 = v(xdut.xai.s9)
+print v_vdd v_in v_out v_g1 v_g2 v_d2 v_g3 v_g4 v_d3 v_vbn v_s12 v_x v_y v_z v_s9
 
 * 0.1 to 1.2 GHz in 10 MHz steps: 0.2, 0.6 and 1.2 GHz are points 10, 50 and 110
 ac lin 111 0.1e9 1.2e9
@@ -88,7 +98,14 @@ let output = onoise.m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xdut.xm
 let sink = onoise.m.xdut.xm12.msky130_fd_pr__nfet_01v8^2 + onoise_r.xdut.xr12.x0.rbody^2 + onoise_r.xdut.xr12.x0.rhead^2
 let load3 = onoise_r.xdut.xr3.x0.rbody^2 + onoise_r.xdut.xr3.x0.rhead^2
 let boost = onoise_r.xdut.xr1.x0.rbody^2 + onoise_r.xdut.xr1.x0.rhead^2
-let inductor = onoise.m.xdut.xai.xm7.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut.xai.xm8.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xdut.xai.xm9.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xai.xm10.msky130_fd_pr__pfet_01v8^2 + onoise.m.xdut.xai.xm11.msky130_fd_pr__nfet_01v8^2 + onoise_r.xdut.xai.xr5.x0.rbody^2 + onoise_r.xdut.xai.xr5.x0.rhead^2 + onoise_r.xdut.xai.xr6.x0.rbody^2 + onoise_r.xdut.xai.xr6.x0.rhead^2
+let ai_m7 = onoise.m.xdut.xai.xm7.msky130_fd_pr__pfet_01v8^2
+let ai_m8 = onoise.m.xdut.xai.xm8.msky130_fd_pr__nfet_01v8_lvt^2
+let ai_m9 = onoise.m.xdut.xai.xm9.msky130_fd_pr__nfet_01v8^2
+let ai_m10 = onoise.m.xdut.xai.xm10.msky130_fd_pr__pfet_01v8^2
+let ai_m11 = onoise.m.xdut.xai.xm11.msky130_fd_pr__nfet_01v8^2
+let ai_r5 = onoise_r.xdut.xai.xr5.x0.rbody^2 + onoise_r.xdut.xai.xr5.x0.rhead^2
+let ai_r6 = onoise_r.xdut.xai.xr6.x0.rbody^2 + onoise_r.xdut.xai.xr6.x0.rhead^2
+let inductor = ai_m7 + ai_m8 + ai_m9 + ai_m10 + ai_m11 + ai_r5 + ai_r6
 let nf = 10*log10(total/source)
 let nf_200 = nf[10]
 let nf_600 = nf[50]
@@ -132,5 +149,13 @@ let f_inductor_1200 = f_inductor[110]
 print f_m1_200 f_m1_600 f_m1_1200 f_m2_200 f_m2_600 f_m2_1200 f_pair_200 f_pair_600 f_pair_1200
 print f_output_200 f_output_600 f_output_1200 f_sink_200 f_sink_600 f_sink_1200
 print f_r3_200 f_r3_600 f_r3_1200 f_r1_200 f_r1_600 f_r1_1200 f_inductor_200 f_inductor_600 f_inductor_1200
+let f_ai_m7_600 = ai_m7[50]/source[50]
+let f_ai_m8_600 = ai_m8[50]/source[50]
+let f_ai_m9_600 = ai_m9[50]/source[50]
+let f_ai_m10_600 = ai_m10[50]/source[50]
+let f_ai_m11_600 = ai_m11[50]/source[50]
+let f_ai_r5_600 = ai_r5[50]/source[50]
+let f_ai_r6_600 = ai_r6[50]/source[50]
+print f_ai_m7_600 f_ai_m8_600 f_ai_m9_600 f_ai_m10_600 f_ai_m11_600 f_ai_r5_600 f_ai_r6_600
 .endc
 .end

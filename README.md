@@ -38,7 +38,7 @@ On a fresh machine, from the project root:
     bash .ci/run      # installs what is missing, tests, builds, signs off, prints signoff/pending
     make test         # the tests alone; the last line reads "N passed, N failed"
 
-`make` builds the device tables, the schematic netlist, the layout and the extracted netlist into build/. `make tables` writes the device, noise and resistor tables of every corner into build/tables/, and `make op` writes the operating point at tt and 27 C into build/op/. `make predict` prints the DC point that the tool predicts at tt and 27 C and writes it into build/predict/. `make check` holds that prediction against the operating point of the schematic and of the extracted block at tt_27, ss_80 and ff_m20, and fails when a figure misses its tolerance without a `predict:` row in signoff/pending, or when a listed figure holds. `make signoff` runs `signoff run signoff/lna.toml`.
+`make` builds the device tables, the schematic netlist, the layout and the extracted netlist into build/. `make tables` writes the device, noise, resistor and capacitor tables of every corner into build/tables/, and `make op` writes the operating point at tt and 27 C into build/op/. `make predict` prints the DC point that the tool predicts at tt and 27 C, with Zin, S11, S21, NF and IIP3 that follow from it, and writes them into build/predict/. `make check` holds that prediction against the operating point and against the sp, noise and two-tone benches. It checks the schematic at tt_27, ss_80 and ff_m20 and the extracted block at tt_27 in full, and the extracted block at ss_80 and ff_m20 at DC only. It fails when a figure misses its tolerance without a `predict:` row in signoff/pending, or when a listed figure holds. `make signoff` runs `signoff run signoff/lna.toml`.
 
 Every ngspice run of the tool, the tests and `signoff` starts with `set enable_noisy_r` (the `[spice] init` lines of signoff/lna.toml), without which ngspice leaves the body of res_xhigh_po noiseless.
 
