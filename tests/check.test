@@ -326,38 +326,25 @@ test check-stability-2 {a garbled least K fails} -body {
     chimatch::check::stability_line nan 6e9
 } -returnCodes error -errorCode CHIMATCH -result {check: the least Rollett K or its frequency is not a number (nan)}
 
-# bench runs in child processes
-test check-start-1 {a bench without a .control block fails before it runs} -body {
-    chimatch::check::start [file join $cases check_bench_no_control.sp] [file join $cases tiny_netlist.spice] tt_27 \
-        [file join [scratch check_start_1] run]
-} -returnCodes error -errorCode CHIMATCH -match glob -result {check: *check_bench_no_control.sp has no .control block to set num_threads=1 in}
-
-test check-start-2 {two benches run at once, each from a copy that sets one thread} -body {
-    set folder [scratch check_start_2]
+# bench runs in the background
+test check-start-1 {two benches run at once and each returns its figures} -body {
+    set folder [scratch check_start_1]
     set started [lmap name {first second} {
-        chimatch::check::start [file join $cases bench_divider.sp] [file join $cases tiny_netlist.spice] tt_27 \
+        chimatch::sim::start [file join $cases bench_divider.sp] [file join $cases tiny_netlist.spice] tt_27 \
             [file join $folder $name]
     }]
-    set results [lmap run $started {chimatch::check::finish $run}]
-    set copy [read_file [file join $folder first bench bench_divider.sp]]
-    list [lmap result $results {dict get $result figures half_v}] [regexp -all {(?n)^set num_threads=1$} $copy] \
-        [file tail [dict get [lindex $results 0] bench]]
-} -result {{9.000000e-01 9.000000e-01} 1 bench_divider.sp}
+    lmap run $started {dict get [chimatch::sim::finish $run] figures half_v}
+} -result {9.000000e-01 9.000000e-01}
 
-test check-start-3 {a bench that ngspice cannot run fails with the runner's message} -body {
-    chimatch::check::finish [chimatch::check::start [file join $cases bench_broken.sp] \
+test check-start-2 {a bench that ngspice cannot run fails} -body {
+    chimatch::sim::finish [chimatch::sim::start [file join $cases bench_broken.sp] \
+        [file join $cases tiny_netlist.spice] tt_27 [file join [scratch check_start_2] run]]
+} -returnCodes error -errorCode CHIMATCH -match glob -result {ngspice * on *bench_broken.sp*}
+
+test check-start-3 {a bench that prints no figure fails} -body {
+    chimatch::sim::finish [chimatch::sim::start [file join $cases bench_silent.sp] \
         [file join $cases tiny_netlist.spice] tt_27 [file join [scratch check_start_3] run]]
-} -returnCodes error -errorCode CHIMATCH -match glob -result {check: *bench_broken.sp: ngspice failed on *}
-
-test check-finish-1 {a child that exits abnormally fails} -body {
-    set pipe [open [list | [info nameofexecutable] << {exit 3}] r]
-    chimatch::check::finish [list $pipe benches/sp.sp [scratch check_finish_1]]
-} -returnCodes error -errorCode CHIMATCH -match glob -result {check: the run of benches/sp.sp ended abnormally (*), see *child.err}
-
-test check-finish-2 {a child that prints something else fails} -body {
-    set pipe [open [list | [info nameofexecutable] << {puts "half done"}] r]
-    chimatch::check::finish [list $pipe benches/sp.sp [scratch check_finish_2]]
-} -returnCodes error -errorCode CHIMATCH -match glob -result {check: the run of benches/sp.sp returned nothing readable, see *child.err}
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*bench_silent.sp printed no figure}
 
 # the sp bench against an .ac run of the same deck with 50 ohm resistors in place
 # of the ports, and its least K against the formula on its own S-parameters
@@ -385,10 +372,10 @@ set sp_runs [dict create]
 set sp_failure {}
 if {[catch {
     set started [lmap name {ac probe} {
-        chimatch::check::start [file join $sp_folder $name.sp] $netlist tt_27 [file join $sp_folder run_$name]
+        chimatch::sim::start [file join $sp_folder $name.sp] $netlist tt_27 [file join $sp_folder run_$name]
     }]
     foreach name {ac probe} run $started {
-        dict set sp_runs $name [dict get [chimatch::check::finish $run] figures]
+        dict set sp_runs $name [dict get [chimatch::sim::finish $run] figures]
     }
 } sp_failure]} {
     puts "sp bench runs failed: $sp_failure"

@@ -16,10 +16,6 @@ set degree_tolerance 30.0
 set extraction_db 0.1
 set extraction_degrees 1.0
 
-# a run of the block took about 40 s with four at once, so the limit only stops a hung run
-set poll_interval 1000
-set poll_limit 900
-
 proc write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -38,94 +34,6 @@ proc rewrite {source target replacements} {
     }
     write_file $target $text
     return $target
-}
-
-# runs in the background
-proc launch {benchfile netlist corner folder} {
-    ::chimatch::require_tool ngspice
-    ::chimatch::require_tool sh
-    set text [::chimatch::sim::deck $benchfile $netlist [::chimatch::sim::corner $corner]]
-    file mkdir $folder
-    ::chimatch::sim::spiceinit $folder
-    set deck [file join $folder [file tail $benchfile]]
-    write_file $deck $text
-    file delete [file join $folder status] [file join $folder pid]
-    # the shell keeps ngspice's exit code; status appears whole, through a rename
-    set script {
-        cd "$1" || exit 1
-        ngspice -b "$2" > ngspice.out 2>&1 &
-        echo $! > pid
-        wait $!
-        echo $? > status.part
-        mv status.part status
-    }
-    exec sh -c $script sh $folder [file tail $deck] 2> [file join $folder shell.log] &
-    return [dict create folder $folder deck $deck log [file join $folder ngspice.out] \
-        started [clock milliseconds]]
-}
-
-proc stop {run} {
-    set pidfile [file join [dict get $run folder] pid]
-    for {set count 0} {![file exists $pidfile] && $count < 100} {incr count} {
-        after 20
-    }
-    if {[file exists $pidfile]} {
-        set pid [string trim [read_file $pidfile]]
-        if {[string is integer -strict $pid]} {
-            catch {exec kill $pid}
-        }
-    }
-    set statusfile [file join [dict get $run folder] status]
-    for {set count 0} {![file exists $statusfile] && $count < 100} {incr count} {
-        after 20
-    }
-}
-
-proc collect {run {limit ""} {interval ""}} {
-    if {$limit eq ""} {set limit $::poll_limit}
-    if {$interval eq ""} {set interval $::poll_interval}
-    set deck [dict get $run deck]
-    set log [dict get $run log]
-    set statusfile [file join [dict get $run folder] status]
-    set polls 0
-    while {![file exists $statusfile]} {
-        if {$polls >= $limit} {
-            stop $run
-            error "ngspice did not finish $deck within $limit polls of $interval ms"
-        }
-        after $interval
-        incr polls
-    }
-    set seconds [expr {([clock milliseconds] - [dict get $run started]) / 1000.0}]
-    set status [string trim [read_file $statusfile]]
-    if {![string is integer -strict $status]} {
-        error "ngspice left the status '$status' on $deck"
-    }
-    if {$status != 0} {
-        error "ngspice exited with $status on $deck, see $log"
-    }
-    if {![file readable $log]} {
-        error "ngspice wrote no log $log"
-    }
-    set text [read_file $log]
-    foreach pattern {{(?n)^Error.*$} {(?n)^.*[Ff]atal.*$} {(?n)^.*could not find a valid modelname.*$}} {
-        if {[regexp $pattern $text found]} {
-            error "ngspice reported '$found' on $deck"
-        }
-    }
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value]} {
-                error "cannot read the figure line '$line' in $log"
-            }
-            dict set figures $name $value
-        }
-    }
-    if {[dict size $figures] == 0} {
-        error "$deck printed no figure, see $log"
-    }
-    return [dict create figures $figures seconds $seconds log $log]
 }
 
 # phasors {re im}, cosine reference
@@ -261,20 +169,20 @@ if {[catch {
     set cs_netlist [rewrite $netlist [file join $folder chimatch_lna_cs.spice] [list \
         ".subckt chimatch_lna in out vdd vss\n" \
         ".subckt chimatch_lna in out vdd vss\nchold d2 vss 1u\n"]]
-    dict set runs both [launch $bench $netlist $corner [file join $folder both]]
-    dict set runs cs [launch $bench $cs_netlist $corner [file join $folder cs]]
-    dict set runs cg [launch $bench $cg_netlist $corner [file join $folder cg]]
+    dict set runs both [chimatch::sim::start $bench $netlist $corner [file join $folder both]]
+    dict set runs cs [chimatch::sim::start $bench $cs_netlist $corner [file join $folder cs]]
+    dict set runs cg [chimatch::sim::start $bench $cg_netlist $corner [file join $folder cg]]
 } message]} {
     set setup_error $message
 }
 
 set polynomial_netlist [file join $cases pathtone_polynomial.spice]
 set polynomial_error {}
-if {[catch {launch $bench $polynomial_netlist $corner [file join $folder polynomial]} polynomial_run]} {
+if {[catch {chimatch::sim::start $bench $polynomial_netlist $corner [file join $folder polynomial]} polynomial_run]} {
     set polynomial_error $polynomial_run
 }
 set garbled_result {}
-if {[catch {launch [file join $cases pathtone_garbled.sp] $polynomial_netlist $corner \
+if {[catch {chimatch::sim::start [file join $cases pathtone_garbled.sp] $polynomial_netlist $corner \
         [file join $folder garbled]} garbled_run]} {
     set garbled_result [list failed $garbled_run]
 }
@@ -300,17 +208,17 @@ if {[catch {chimatch::predict::block $corner} prediction]} {
 set measured [dict create]
 set run_error [dict create]
 foreach which [dict keys $runs] {
-    if {[catch {collect [dict get $runs $which]} result]} {
+    if {[catch {chimatch::sim::finish [dict get $runs $which]} result]} {
         dict set run_error $which $result
     } else {
         dict set measured $which $result
     }
 }
-if {$polynomial_error eq {} && [catch {collect $polynomial_run} polynomial]} {
+if {$polynomial_error eq {} && [catch {chimatch::sim::finish $polynomial_run} polynomial]} {
     set polynomial_error $polynomial
 }
 if {$garbled_result eq {}} {
-    if {[catch {collect $garbled_run} message]} {
+    if {[catch {chimatch::sim::finish $garbled_run} message]} {
         set garbled_result [list failed $message]
     } else {
         set garbled_result [list passed {}]
@@ -468,21 +376,21 @@ test pathtone-2.1 {a garbled deck that prints no figure fails} -body {
         error "the garbled deck passed"
     }
     error $message
-} -returnCodes error -match glob -result {*pathtone_garbled.sp printed no figure, see *}
+} -returnCodes error -match glob -result {*pathtone_garbled.sp printed no figure}
 
 test pathtone-2.2 {a missing netlist fails before ngspice starts} -body {
-    launch $bench [file join $cases nosuch.spice] $corner [file join $folder missing]
+    chimatch::sim::start $bench [file join $cases nosuch.spice] $corner [file join $folder missing]
 } -returnCodes error -match glob -result {*nosuch.spice is missing}
 
 test pathtone-2.3 {a run that outlasts its polls fails and is stopped} -body {
-    set run [launch $bench $polynomial_netlist $corner [file join $folder stopped]]
-    set code [catch {collect $run 1 10} message]
+    set run [chimatch::sim::start $bench $polynomial_netlist $corner [file join $folder stopped]]
+    set code [catch {chimatch::sim::finish $run 1 10} message]
     set pid [string trim [read_file [file join $folder stopped pid]]]
     list $code $message [file exists /proc/$pid]
 } -match glob -result {1 {ngspice did not finish * within 1 polls of 10 ms} 0}
 
 test pathtone-2.4 {an unknown corner fails} -body {
-    launch $bench $polynomial_netlist nocorner [file join $folder nocorner]
+    chimatch::sim::start $bench $polynomial_netlist nocorner [file join $folder nocorner]
 } -returnCodes error -match glob -result {unknown corner nocorner*}
 
 # extraction against the polynomial block: d3 = a1 x + a2 x^2 + a3 x^3 of the input x delayed by

@@ -77,7 +77,7 @@ proc low_frequency {} {
 
 test response-linear-1 {d3 over in at low frequency is the pair's drive over the d3 conductance} -body {
     dict with values {}
-    set cs_gain [chimatch::response::d3_gain_estimate $values 1.0]
+    set cs_gain [chimatch::response::d3_gain_estimate $values]
     set share3 [expr {$c3 / ($c3 + $cgs3 + $cgb3 + (1 + $cs_gain) * $cgd3)}]
     set share4 [expr {$c4 / ($c4 + $cgs4 + $cgb4 + (1 + $cs_gain) * $cgd4)}]
     set degeneration [expr {1 + ($gm9 + $gmb9 + $gds9) * $r5}]

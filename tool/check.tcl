@@ -360,57 +360,6 @@ proc ::chimatch::check::stability_line {k_min frequency} {
     format "least Rollett K %.3f at %.3g GHz, 0.05 to 6 GHz, not predicted" $k_min [expr {$frequency / 1e9}]
 }
 
-# a bench starts in a child tclsh that calls sim::run, so that the benches and
-# the .op run at once; the child gets a copy of the bench that sets num_threads=1,
-# because ngspice otherwise evaluates the devices on two threads
-proc ::chimatch::check::start {benchfile netlist corner folder} {
-    set text [::chimatch::read_text $benchfile]
-    if {![regexp {(?n)^[ \t]*set[ \t]+num_threads[ \t]*=[ \t]*1[ \t]*$} $text]} {
-        if {![regexp -nocase -indices {(?n)^\.control[ \t]*$} $text where]} {
-            ::chimatch::fail "check: $benchfile has no .control block to set num_threads=1 in"
-        }
-        set end [lindex $where 1]
-        set text [string cat [string range $text 0 $end] "\nset num_threads=1" [string range $text $end+1 end]]
-    }
-    file delete -force $folder
-    file mkdir [file join $folder bench]
-    set copy [file join $folder bench [file tail $benchfile]]
-    set handle [open $copy w]
-    puts -nonewline $handle $text
-    close $handle
-    set script [file join $folder child.tcl]
-    set handle [open $script w]
-    puts $handle [format {source %s
-set status [catch {::chimatch::sim::run %s %s %s %s} result options]
-puts [list $status $result [expr {$status ? [dict get $options -errorcode] : {}}]]} \
-        [list [file join $::chimatch::root tool chimatch.tcl]] [list $copy] [list [file normalize $netlist]] \
-        [list $corner] [list [file join $folder run]]]
-    close $handle
-    set pipe [open [list | [info nameofexecutable] $script 2> [file join $folder child.err]] r]
-    return [list $pipe $benchfile $folder]
-}
-
-# the sim::run result of a started bench, named after the bench, or its failure
-proc ::chimatch::check::finish {started} {
-    lassign $started pipe benchfile folder
-    set text [read $pipe]
-    if {[catch {close $pipe} message]} {
-        ::chimatch::fail "check: the run of $benchfile ended abnormally ($message), see [file join $folder child.err]"
-    }
-    if {[catch {llength $text} count] || $count != 3 || [lindex $text 0] ni {0 1}} {
-        ::chimatch::fail "check: the run of $benchfile returned nothing readable, see [file join $folder child.err]"
-    }
-    lassign $text status result code
-    if {$status} {
-        if {[lindex $code 0] eq "CHIMATCH"} {
-            ::chimatch::fail "check: $benchfile: $result"
-        }
-        ::chimatch::fail "check: the run of $benchfile failed: $result"
-    }
-    dict set result bench $benchfile
-    return $result
-}
-
 # prediction against .op of one netlist at one corner, and unless dc_only is
 # set, the predicted response against the sp, noise and two-tone benches
 proc ::chimatch::check::run {corner args} {
@@ -460,7 +409,7 @@ proc ::chimatch::check::run {corner args} {
             ::chimatch::fail "netlist $netlist is missing"
         }
         dict for {name bench} $benches {
-            lappend started [start [file join $root $bench] $netlist $corner [file join $folder $name]]
+            lappend started [::chimatch::sim::start [file join $root $bench] $netlist $corner [file join $folder $name]]
         }
     }
 
@@ -468,14 +417,15 @@ proc ::chimatch::check::run {corner args} {
         set measured [::chimatch::op::measure $netlist $corner $folder [dict keys [dict get $prediction nets]]]
     } on error {message failure} {
         foreach run $started {
-            catch {finish $run}
+            catch {::chimatch::sim::finish $run}
         }
         return -options $failure $message
     }
     set runs [dict create]
     foreach name [dict keys $benches] run $started {
         if {$run ne {}} {
-            dict set runs $name [finish $run]
+            dict set runs $name [dict merge [::chimatch::sim::finish $run] \
+                [dict create bench [file join $root [dict get $benches $name]]]]
         }
     }
 

@@ -10,12 +10,9 @@ namespace eval ::chimatch::response {
     variable rl 50.0
     # the package of benches/noise.sp, benches/twotone.sp and benches/sp.sp
     variable package {lbond 1e-9 rbond 0.1 cpad 150e-15}
-    # nodes of the small-signal model; the input cluster, the d3 cluster and out
-    variable input_nodes {in g2 d2}
-    variable d3_nodes {d3 x y z}
-    # devices whose products are summed at out, by path
     # extracted net names of the nodes that take wiring capacitance
     variable wired {in in g1 g1 g2 g2 d2 d2 g3 g3 g4 g4 d3 d3 xai_x x xai_y y xai_z z out out}
+    # devices whose products are summed at out, by path
     variable path_devices {
         cg {M1 M2 M6}
         cs {M3 M4 M5 M7 M8 M9 M10 M11}
@@ -109,7 +106,7 @@ proc ::chimatch::response::solve {matrix vector what} {
 }
 
 # small-signal values of the block from the prediction: each device's gm, gmb,
-# gds, capacitances with overlap and distortion coefficients, and the passives
+# gds, capacitances with overlap and Taylor coefficients, and the passives
 proc ::chimatch::response::values {prediction} {
     set values [dict create]
     dict for {name record} [dict get $prediction transistors] {
@@ -123,7 +120,6 @@ proc ::chimatch::response::values {prediction} {
         dict set values cgd$label [expr {[dict get $record cgd] + [dict get $record cgdo]}]
         dict set values cgb$label $cgb
         dict set values taylor$label [dict get $record taylor]
-        dict set values gmid$label [expr {[dict get $record id] > 0 ? [dict get $record gm] / [dict get $record id] : 0.0}]
     }
     dict for {name ohms} [dict get $prediction resistors] {
         dict set values [string tolower $name] $ohms
@@ -196,8 +192,7 @@ proc ::chimatch::response::load {f options} {
     return [list $admittance $share]
 }
 
-# share of in that reaches a gate through its coupling capacitor, and the
-# gate's capacitance seen from in
+# share of in that reaches a gate through its coupling capacitor
 proc ::chimatch::response::gate_share {coupling gate} {
     return [expr {$coupling / ($coupling + $gate)}]
 }
@@ -222,7 +217,7 @@ proc ::chimatch::response::linear {values f emf injections options} {
     lassign [source $f $options] ysource share_source
     lassign [load $f $options] yload share_load
 
-    # d3 gain magnitude for the Miller terms of the pair and of M5
+    # M5's gain from d3 to out, for its Miller term
     set gain5 [expr {$gm5 / ($gm6 + $gmb6 + $gds6 + $gds5 + 1.0 / $::chimatch::response::rl)}]
 
     # gates behind their coupling capacitors
@@ -232,7 +227,7 @@ proc ::chimatch::response::linear {values f emf injections options} {
     set share3 0.0
     set share4 0.0
     if {$paths ne "cg"} {
-        set cs_gain [d3_gain_estimate $values $f]
+        set cs_gain [d3_gain_estimate $values]
         set gate3 [expr {$cgs3 + $cgb3 + (1 + $cs_gain) * $cgd3 + [extra $options g3]}]
         set gate4 [expr {$cgs4 + $cgb4 + (1 + $cs_gain) * $cgd4 + [extra $options g4]}]
         set share3 [gate_share $c3 $gate3]
@@ -305,7 +300,7 @@ proc ::chimatch::response::linear {values f emf injections options} {
 }
 
 # |d3/in| for the Miller terms at the gates of the pair, from the low-frequency port of the active inductor
-proc ::chimatch::response::d3_gain_estimate {values f} {
+proc ::chimatch::response::d3_gain_estimate {values} {
     dict with values {}
     set loop [::chimatch::inductor::series_resistance gm7 $gm7 gds7 $gds7 gds8 $gds8 gm8 $gm8 \
         gm9 $gm9 gmb9 $gmb9 gds9 $gds9 r5 $r5 gm10 $gm10 gds10 $gds10 r6 $r6 gm11 $gm11 gds11 $gds11]

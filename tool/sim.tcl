@@ -106,28 +106,57 @@ proc ::chimatch::sim::deck {benchfile netlist corner} {
 
 # one batch run in its own folder; figures are the "name = number" lines
 proc ::chimatch::sim::run {benchfile netlist cornername folder} {
+    return [finish [start $benchfile $netlist $cornername $folder]]
+}
+
+# a batch run started in the background, so that several can run at once
+proc ::chimatch::sim::start {benchfile netlist cornername folder} {
     ::chimatch::require_tool ngspice
+    set shell [::chimatch::require_tool sh]
     set corner [corner $cornername]
+    set text [deck $benchfile $netlist $corner]
     file mkdir $folder
     spiceinit $folder
     set deckfile [file join $folder [file rootname [file tail $benchfile]].sp]
     set handle [open $deckfile w]
-    puts $handle [deck $benchfile $netlist $corner]
+    puts $handle $text
     close $handle
     set logfile [file join $folder ngspice.out]
-    set started [clock milliseconds]
-    # ngspice leaves files such as bsim4v5.out in its working folder
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b [file tail $deckfile] >& [file tail $logfile]} message]
-    cd $here
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    set handle [open $logfile]
-    set log [read $handle]
-    close $handle
-    if {$status} {
+    foreach name {status status.part pid} {
+        file delete [file join $folder $name]
+    }
+    # ngspice runs in the run folder, where it leaves files such as bsim4v5.out;
+    # the shell keeps its exit code, and status appears whole through a rename
+    set script {
+        cd "$1" || exit 1
+        ngspice -b "$2" > ngspice.out 2>&1 &
+        echo $! > pid
+        wait $!
+        echo $? > status.part
+        mv status.part status
+    }
+    exec $shell -c $script sh [file normalize $folder] [file tail $deckfile] 2> [file join $folder shell.log] &
+    return [dict create deck $deckfile log $logfile folder $folder started [clock milliseconds]]
+}
+
+# the figures of a started run; the limit counts polls and only stops a hung run
+proc ::chimatch::sim::finish {run {limit 180000} {interval 20}} {
+    set deckfile [dict get $run deck]
+    set logfile [dict get $run log]
+    set statusfile [file join [dict get $run folder] status]
+    for {set polls 0} {![file exists $statusfile]} {incr polls} {
+        if {$polls >= $limit} {
+            stop $run
+            ::chimatch::fail "ngspice did not finish $deckfile within $limit polls of $interval ms"
+        }
+        after $interval
+    }
+    set seconds [expr {([clock milliseconds] - [dict get $run started]) / 1000.0}]
+    set status [string trim [::chimatch::read_text $statusfile]]
+    if {![string is integer -strict $status] || $status != 0 || ![file readable $logfile]} {
         ::chimatch::fail "ngspice failed on $deckfile, see $logfile"
     }
+    set log [::chimatch::read_text $logfile]
     foreach pattern {{(?n)^Error.*$} {(?n)^.*[Ff]atal.*$} {(?n)^.*could not find a valid modelname.*$}} {
         if {[regexp $pattern $log found]} {
             ::chimatch::fail "ngspice reported '$found' on $deckfile"
@@ -146,6 +175,24 @@ proc ::chimatch::sim::run {benchfile netlist cornername folder} {
         ::chimatch::fail "$deckfile printed no figure"
     }
     return [dict create figures $figures seconds $seconds log $logfile]
+}
+
+# ends a started run's ngspice and waits for its shell to write the status
+proc ::chimatch::sim::stop {run} {
+    set pidfile [file join [dict get $run folder] pid]
+    for {set count 0} {![file exists $pidfile] && $count < 100} {incr count} {
+        after 20
+    }
+    if {[file exists $pidfile]} {
+        set pid [string trim [::chimatch::read_text $pidfile]]
+        if {[string is integer -strict $pid]} {
+            catch {exec kill $pid}
+        }
+    }
+    set statusfile [file join [dict get $run folder] status]
+    for {set count 0} {![file exists $statusfile] && $count < 100} {incr count} {
+        after 20
+    }
 }
 
 # kit devices in a netlist, counted line by line as the simulator sees them
