@@ -218,7 +218,7 @@ The first cut was run at tt_27, ss_80 and ff_m20 on its schematic with the packa
    * - 20
      - the extracted block's IIP3 is 4.0 dB below the schematic's at tt_27 (-16.78 against -12.77 dBm in the two-tone bench)
      - medium
-     - the prediction takes the extracted wiring capacitance of the signal nets, which moves it from -12.76 to -14.91 dBm; the largest wires are 152 fF on d3 and 17.8 fF on x, beside 28.8 fF of devices and CX
+     - the prediction takes the extracted wiring capacitance of the signal nets, which moves it from -12.76 to -14.91 dBm; the largest wires are 152 fF on d3 and 17.8 fF on x, beside 28.8 fF of devices and CX (sizing manual, check against the operating point)
      - ``chimatch check`` at tt_27 on the extracted block in CI (IIP3 within 3 dB)
      - open, the wiring explains about half the loss, and the other 1.9 dB is not found yet
    * - 21

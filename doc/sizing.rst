@@ -73,12 +73,12 @@ VSB takes 0, 0.4, 0.8 and 1.2 V. The sources of M2 and M6 sit between 0.7 and 0.
      - A/V2, A/V3
      - second and third derivatives of ID against VGS
 
-The derivatives are central differences along the VGS sweep, over three points for the second and five points for the third. They are not defined at the two ends of a sweep, where the file holds nan. The kit's BSIM4 reports the overlap capacitance apart from cgs, cgd and cgg. At 5 um it is about 1.3 fF a side (0.26 fF/um), larger than the intrinsic cgd in saturation, so the small-signal prediction adds cgso and cgdo to every gate capacitance. ngspice takes a command of at most about a thousand words, so the sweep saves its vectors in lines of 200 and writes the plot whole.
+The derivatives are central differences along the VGS sweep, over three points for the second and five points for the third. They are not defined at the two ends of a sweep, where the file holds nan. The kit's BSIM4 reports the overlap capacitance apart from cgs, cgd and cgg. In build/tables/tt_27.tsv of ``make tables``, a 5 um finger of nfet_01v8_lvt at 0.35 um and VGS = VDS = 0.7 V reads cgso 1.30 fF and cgdo 1.28 fF against an intrinsic cgd of 0.006 fF, so the small-signal prediction adds cgso and cgdo to every gate capacitance. ngspice takes a command of at most about a thousand words, so the sweep saves its vectors in lines of 200 and writes the plot whole.
 
 Capacitor table
 ---------------
 
-``chimatch tables`` writes build/tables/capacitors_CORNER.tsv with the capacitance of cap_mim_m3_1 at every pair of the sides 2 and 25 um, read by an operating point. The kit's model is area times one coefficient plus perimeter times another, after a fixed growth of each side, so the capacitance is bilinear in width and length. ``chimatch::lookup::capacitance`` interpolates the four points bilinearly, which is exact for that form, and refuses a side outside them. At tt_27 a 2 x 2 um capacitor (CX) reads 9.25 fF and a 25 x 25 um one 1.265 pF.
+``chimatch tables`` writes build/tables/capacitors_CORNER.tsv with the capacitance of cap_mim_m3_1 at every pair of the sides 2 and 25 um, read by an operating point. The kit's model is area times one coefficient plus perimeter times another, after a fixed growth of each side, so the capacitance is bilinear in width and length. ``chimatch::lookup::capacitance`` interpolates the four points bilinearly, which is exact for that form, and refuses a side outside them. In build/tables/capacitors_tt_27.tsv of ``make tables`` a 2 x 2 um capacitor (CX) reads 9.25 fF and a 25 x 25 um one 1.265 pF.
 
 Resistor table
 --------------
@@ -88,9 +88,9 @@ Resistor table
 Noise table
 -----------
 
-``chimatch tables`` then writes build/tables/noise_CORNER.tsv from one .noise run a corner. Each device and length is biased at VDS = 0.9 V and VSB = 0 at gm/ID of 4, 5, 6.5, 8, 9.5, 11, 12.5, 15, 18, 21 and 24, with VGS found in the device table. A point above the device's greatest gm/ID on the branch above weak inversion has no bias and is left out; pfet_01v8 at 0.15 um stops at 12.5 at the 80 C corners, and nfet_01v8 at 0.15 um at 18. The drain current is read by a zero-volt source, and a current-controlled voltage source of unit gain makes it the output of the analysis. The table gives the density at 0.1, 0.2 and 1.0 GHz, its flicker part, and gamma, the channel part over 4kT gm.
+``chimatch tables`` then writes build/tables/noise_CORNER.tsv from one .noise run a corner. Each device and length is biased at VDS = 0.9 V and VSB = 0 at gm/ID of 4, 5, 6.5, 8, 9.5, 11, 12.5, 15, 18, 21 and 24, with VGS found in the device table. A point above the device's greatest gm/ID on the branch above weak inversion has no bias and is left out. In the noise tables of ``make tables``, pfet_01v8 at 0.15 um stops at 12.5 at the 80 C corners, and nfet_01v8 at 0.15 um at 18 at ss_80 and sf_80. The drain current is read by a zero-volt source, and a current-controlled voltage source of unit gain makes it the output of the analysis. The table gives the density at 0.1, 0.2 and 1.0 GHz, its flicker part, and gamma, the channel part over 4kT gm.
 
-``chimatch::lookup::gamma`` reads gamma and the flicker share (flicker density over channel density) at a device's gm/ID, interpolated linearly between the listed points, with the flicker share taken at the nearest table frequency below and scaled as 1/f. A gm/ID outside the device's points fails. M2 and M12 run at gm/ID 14 to 20, which is why the list reaches 24.
+``chimatch::lookup::gamma`` reads gamma and the flicker share (flicker density over channel density) at a device's gm/ID, interpolated linearly between the listed points, with the flicker share taken at the nearest table frequency below and scaled as 1/f. A gm/ID outside the device's points fails. In ``chimatch predict`` at the seven corners M2 and M12 run at gm/ID 14 to 20, which is why the list reaches 24.
 
 Lookup
 ------
@@ -721,7 +721,7 @@ IIP3 is predicted for tones at 1.0 and 1.01 GHz of -40 dBm each (``chimatch::res
 3. Each device's current at 2 f1 - f2 is the sum of two parts. The first is its own third-order term. The second is its second-order term mixing the fundamental with the second-order voltages of step 2. Each device's current is solved alone to ``out``, so its part and phase are known.
 4. IIP3 is the tone level plus half the ratio, in dB, of the fundamental to the summed IM3 at out.
 
-The VDS terms matter. A first form with the VGS derivatives alone put the tone difference at d3 4.7 dB above the run of tests/pathtone.test, and IM3 at out 5.2 dB above it. At -40 dBm per tone the prediction swings x by 38 mV and y by 49 mV, so the drains of the active inductor's devices move as much as their gates.
+The VDS terms matter. A first form with the VGS derivatives alone, never committed, put the tone difference at d3 4.7 dB above the run of tests/pathtone.test, and IM3 at out 5.2 dB above it. At -40 dBm per tone the prediction swings x by 38 mV and y by 49 mV, so the drains of the active inductor's devices move as much as their gates.
 
 Linearity budget
 ~~~~~~~~~~~~~~~~
@@ -872,7 +872,7 @@ Check against the operating point
 
 The check finds each simulated transistor's design name through the schematic. A transistor is known by its flavour, its gate net and the pair of its drain and source nets, with nets inside a subcircuit named instance_net as Magic names them, so the separate fingers of the extracted block add up to their transistor. A simulated device that matches none, or two schematic transistors on the same nets, fail the check.
 
-Unless ``--dc-only`` is given, the check also runs benches/sp.sp, benches/noise.sp and benches/twotone.sp on the same netlist, at the same time as the .op and one thread each. IIP3 is the deck's tone level plus half the difference between the fundamental and IM3 at the board's load. The least Rollett K from 0.05 to 6 GHz is printed beside these rows without a prediction. On an extracted netlist the small-signal prediction takes that netlist's wiring capacitance.
+Unless ``--dc-only`` is given, the check also runs benches/sp.sp, benches/noise.sp and benches/twotone.sp on the same netlist, at the same time as the .op and one thread each. IIP3 is the deck's tone level plus half the difference between the fundamental and IM3 at the board's load. The least Rollett K from 0.05 to 6 GHz is printed beside these rows without a prediction. On an extracted netlist the small-signal prediction takes that netlist's wiring capacitance. A check with ``--dc-only`` fails on a listed bench figure of its corner and view, because it cannot hold it.
 
 A figure that misses must stand in signoff/pending as predict:CORNER:VIEW:FIGURE, with VIEW schematic or extracted (for example predict:tt_27:schematic:M1.id), and ``check`` shows it as listed. It exits with 1 when a miss is not listed, when a listed figure holds, and when a listed figure is no longer checked, so the list stays true in both directions. CI runs ``make check``, which checks tt_27, ss_80 and ff_m20 on the schematic and tt_27 on the extracted block with the benches, and ss_80 and ff_m20 on the extracted block at DC only, so that every listed row is held in every landing.
 
@@ -1220,5 +1220,5 @@ The small-signal rows of the four full runs of ``make check`` on the tables, net
      - 0.80 at 5.53 GHz
      - 1.67 at 6 GHz
 
-S21 at 0.6 GHz holds the specification's 2 dB everywhere. The S11 misses at 1.2 GHz come from the supply bond wires that the prediction leaves out (see the small-signal prediction above). The misses at ff_m20 on the schematic follow its DC point, which misses the prediction by up to 39 % because of the nf instances. On the extracted block the prediction with the wiring capacitance gives IIP3 2.15 dB below the schematic's prediction, against a loss of 4.0 dB in the two-tone bench. The capacitance explains about half of that loss. The largest wires are 152 fF on d3 and 17.8 fF on x, where the devices and CX give 28.8 fF. The other 1.9 dB, and the rise of the extracted NF at 1.2 GHz, are not explained yet (design review finding 20). K at ff_m20 falls below 1 near 5.5 GHz on the schematic, as design review finding 17 records.
+S21 at 0.6 GHz holds the specification's 2 dB everywhere. The S11 misses at 1.2 GHz come from the supply bond wires that the prediction leaves out (see the small-signal prediction above). The misses at ff_m20 on the schematic follow its DC point, which misses the prediction by up to 39 % because of the nf instances. On the extracted block the prediction with the wiring capacitance gives IIP3 2.15 dB below the schematic's prediction, against a loss of 4.0 dB in the two-tone bench. The capacitance explains about half of that loss. The largest wires, as ``chimatch predict --corner tt_27 --netlist build/extracted/chimatch_lna.spice`` prints them, are 152.1 fF on d3 and 17.8 fF on x, where the devices and CX give 28.8 fF in tests/cancellation.test. The other 1.9 dB, and the rise of the extracted NF at 1.2 GHz, are not explained yet (design review finding 20). K at ff_m20 falls below 1 near 5.5 GHz on the schematic, as design review finding 17 records.
 

@@ -478,13 +478,16 @@ test check-run-3 {the report ends with the counts and the errors} -body {
     expr {$held + $missed == 39 && $missed == [llength [dict get $result errors]]}
 } -result 1
 
-test check-run-4 {a check without the benches leaves listed bench figures alone} -body {
+test check-run-4 {a check without the benches fails on each listed bench figure, which it cannot hold} -body {
     set dc [chimatch::check::run tt_27 pending [file join $cases check_pending_bench.txt] dc_only 1]
     set missed [lmap row [dict get $dc rows] {
         if {[lindex $row end] ne "missed"} continue
         string cat "predict:tt_27:schematic:[lindex $row 0] misses and is not on the pending list"
     }]
-    list [llength [dict get $dc rows]] [expr {$missed eq [dict get $dc errors]}] [dict exists $dc simulated]
+    set unchecked [lmap figure {nf(0.6GHz) iip3} {
+        string cat "predict:tt_27:schematic:$figure is on the pending list, and a check with dc_only does not run its bench"
+    }]
+    list [llength [dict get $dc rows]] [expr {[concat $unchecked $missed] eq [dict get $dc errors]}] [dict exists $dc simulated]
 } -result {39 1 0}
 
 # a whole run with the benches, the stub standing in for the predicted response

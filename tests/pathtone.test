@@ -84,7 +84,7 @@ proc dbm {value {what phasor}} {
 }
 
 proc iip3 {level fundamental im3} {
-    return [expr {$level + ([dbm $fundamental fundamental] - [dbm $im3 im3]) / 2}]
+    return [chimatch::check::iip3 $level [dbm $fundamental fundamental] [dbm $im3 im3]]
 }
 
 proc phase_difference {a b} {

@@ -392,7 +392,7 @@ test response-noise-3 {a device beyond the noise table's gm/ID fails} -body {
 
 test response-noise-4 {a missing noise table fails} -body {
     chimatch::response::block $prediction tables [scratch response-no-noise]
-} -returnCodes error -match glob -result {*noise*}
+} -returnCodes error -match glob -result {no noise table for corner tt_27 (*response-no-noise*noise_tt_27.tsv); run chimatch tables}
 
 # capacitor table
 proc capacitor_table {name} {

@@ -390,10 +390,14 @@ proc ::chimatch::check::run {corner args} {
     set prediction [::chimatch::predict::block $corner tables [dict get $options tables] sizes [dict get $options sizes]]
 
     set started {}
+    set unchecked {}
     if {$dc_only} {
-        # bench figures listed for this corner and view are judged by a full check only
+        # a listed bench figure must stand where a full check holds it, or it goes stale unseen
         foreach figure [response_figures] {
-            dict unset listed $figure
+            if {[dict exists $listed $figure]} {
+                lappend unchecked "predict:$corner:$view:$figure is on the pending list, and a check with dc_only does not run its bench"
+                dict unset listed $figure
+            }
         }
     } else {
         set response [dict get $options response]
@@ -442,7 +446,7 @@ proc ::chimatch::check::run {corner args} {
     }
     lassign [verdict [lmap row $pairs {judge $row}] $listed $corner $view] rows errors
     dict set result rows $rows
-    dict set result errors $errors
+    dict set result errors [concat $unchecked $errors]
     return $result
 }
 

@@ -45,13 +45,18 @@ proc ::chimatch::lookup::from_rows {rows} {
     return $table
 }
 
-# the table of one corner, read once from build/tables
-proc ::chimatch::lookup::load {corner {folder {}}} {
-    variable loaded
+# a table file of the folder, build/tables unless another is given
+proc ::chimatch::lookup::table_path {name folder} {
     if {$folder eq {}} {
         set folder [::chimatch::tables::folder]
     }
-    set path [file join $folder $corner.tsv]
+    return [file join $folder $name]
+}
+
+# the table of one corner, read once from build/tables
+proc ::chimatch::lookup::load {corner {folder {}}} {
+    variable loaded
+    set path [table_path $corner.tsv $folder]
     if {[info exists loaded($path)]} {
         return $loaded($path)
     }
@@ -302,10 +307,7 @@ proc ::chimatch::lookup::passive_rows {path what header corner} {
 
 proc ::chimatch::lookup::resistors {corner {folder {}}} {
     variable loaded
-    if {$folder eq {}} {
-        set folder [::chimatch::tables::folder]
-    }
-    set path [file join $folder resistors_$corner.tsv]
+    set path [table_path resistors_$corner.tsv $folder]
     if {[info exists loaded($path)]} {
         return $loaded($path)
     }
@@ -342,10 +344,7 @@ proc ::chimatch::lookup::resistance {table model length} {
 # capacitor table of one corner as model -> {width length capacitance ...}
 proc ::chimatch::lookup::capacitors {corner {folder {}}} {
     variable loaded
-    if {$folder eq {}} {
-        set folder [::chimatch::tables::folder]
-    }
-    set path [file join $folder capacitors_$corner.tsv]
+    set path [table_path capacitors_$corner.tsv $folder]
     if {[info exists loaded($path)]} {
         return $loaded($path)
     }
@@ -383,10 +382,7 @@ proc ::chimatch::lookup::capacitance {table model width length} {
 # noise table of one corner as device -> length -> gm/ID -> frequency -> {sid flicker gamma}
 proc ::chimatch::lookup::noise {corner {folder {}}} {
     variable loaded
-    if {$folder eq {}} {
-        set folder [::chimatch::tables::folder]
-    }
-    set path [file join $folder noise_$corner.tsv]
+    set path [table_path noise_$corner.tsv $folder]
     if {[info exists loaded($path)]} {
         return $loaded($path)
     }
