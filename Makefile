@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 LAYOUT_SOURCES := $(wildcard layout/*.tcl)
 
-.PHONY: all tables netlist layout extract op predict check bench-time test signoff clean
+.PHONY: all tables netlist layout extract op predict bias check bench-time test signoff clean
 
 all: tables netlist layout extract
 
@@ -40,20 +40,26 @@ op: build/netlist/chimatch_lna.spice
 predict: build/tables/done
 	tclsh bin/chimatch predict --corner tt_27
 
+bias: build/tables/done
+	tclsh bin/chimatch bias
+
 CHECK_CORNERS := tt_27 ss_80 ff_m20
+DC_CORNERS := sf_m20 sf_80 fs_m20 fs_80
 EXTRACTED := build/extracted/chimatch_lna.spice
 
-# the prediction against the .op and the benches of the schematic at every corner
-# whose predict rows stand in signoff/pending, so that none goes stale; the
-# extracted block runs the benches at tt_27 and the .op alone elsewhere
+# the prediction against the .op and the sp, noise and two-tone benches of the
+# schematic at the corners whose predict rows stand in signoff/pending, so that
+# none goes stale; the extracted block runs the benches at tt_27 and the .op at
+# every corner; the bias cell's spread of gm over the corners last
 check: build/tables/done build/netlist/chimatch_lna.spice $(EXTRACTED)
 	for corner in $(CHECK_CORNERS); do \
 	    tclsh bin/chimatch check --corner $$corner || exit 1; \
 	done
 	tclsh bin/chimatch check --corner tt_27 --netlist $(EXTRACTED)
-	for corner in ss_80 ff_m20; do \
+	for corner in ss_80 ff_m20 $(DC_CORNERS); do \
 	    tclsh bin/chimatch check --corner $$corner --netlist $(EXTRACTED) --dc-only || exit 1; \
 	done
+	tclsh bin/chimatch bias --netlist $(EXTRACTED)
 
 bench-time: build/extracted/chimatch_lna.spice
 	tclsh bin/chimatch sim benches/twotone.sp --netlist build/extracted/chimatch_lna.spice --corner tt_27

@@ -13,6 +13,8 @@ array set devices {
     pfet_01v8@2.lengths  {0.15}
     nfet_01v8_lvt@4.width   4.0
     nfet_01v8_lvt@4.lengths {0.35}
+    nfet_01v8@1p2.width     1.2
+    nfet_01v8@1p2.lengths   {1.2}
 }
 
 # bias grid, in volts, magnitudes for the pfet
@@ -33,6 +35,8 @@ array set noise {
 array set resistors {
     res_xhigh_po_0p35 {0.5 5 40}
     res_xhigh_po_0p69 {0.5 5 40}
+    res_xhigh_po_1p41 {0.5 5 40}
+    res_high_po_0p69  {0.5 5 40}
     res_high_po_1p41  {0.5 5 40}
     res_high_po_5p73  {0.5 5 40}
 }

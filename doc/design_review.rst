@@ -27,7 +27,7 @@ Review of the plan
      - high
      - supply current budgeted at the 80 C corners, weak-inversion reference device, optional res_high_po segment
      - dc bench at all seven corners (step 7), `make crossings` (step 12)
-     - open
+     - open; the constant-gm cell of step 6 has the res_high_po segment, and the .op of the extracted block gives 5.184, 5.401 and 5.625 mA at ss_80, sf_80 and fs_80 (sizing manual, constant-gm bias cell), so the row waits for the dc bench only
    * - 3
      - shorting Cx moves S21 at 1.2 GHz by 0.7 to 2 dB only, so spec:s21 still passes
      - high
@@ -113,7 +113,7 @@ Simulations after the review
      - high
      - M2's current drawn from `in` by a mirrored sink
      - gm2 per corner against .op (step 5), S11 at all corners (step 10)
-     - open, the first cut has the sink (M12), and the predicted gm2 holds within 0.6 % of the extracted block's .op at tt_27, ss_80 and ff_m20
+     - the sink M12 mirrors MON of the constant-gm cell in the same 2 um fingers; gm2 of the extracted block stays within 5 % of tt_27 at six corners and reaches +7.2 % at ff_m20 (listed), S11 over corners waits for step 10
 
 Review of the first work orders
 -------------------------------
@@ -162,8 +162,8 @@ Second review of the plan
    * - 1
      - a start-up bench with a 1 us ramp passes a start-up circuit that is too weak, because the filter capacitors kick the loop out of its zero state, and a bias that settles at a wrong current or oscillates passes too
      - the bench ramps vdd in 1 us and in 10 ms and interrupts the supply briefly, and `started` is 1 only if every branch current settles within 10 % of its intended value in all three
-     - start-up bench (step 7), rule kept in the todo:bench:startup row of signoff/pending
-     - not built yet
+     - benches/startup.sp with the row startup, and a fourth run that releases the core from its zero-current state at full supply; the fault startup_removed (step 6)
+     - built; the row passes at all seven corners, and on the extracted block only the release run catches the missing start-up circuit, as the sizing manual records
    * - 2
      - with the real active inductor the active devices add noise that a resistor load does not
      - the sizing step weighs a d3 load made mainly of a resistor to a decoupled node at the d3 level against the active inductor

@@ -35,7 +35,7 @@ Every device of design/devices.tcl is swept at each of its lengths as one finger
      - 4
      - 0.35
 
-A device named flavour@width is the same flavour in narrower fingers. The block draws M1, M7, M9 to M11 and MREFN in 2 um fingers and M8 in 4 um fingers, and a 2 um finger carries less current per um than a 5 um one: in ``tables-narrow-1`` the 5 um row scaled to 2 um misses a .op of one 2 um finger by more than 5 %, while the 2 um row holds within 2 %. A transistor of design/sizes.tcl reads the table of its own finger width where there is one, and the flavour's 5 um fingers otherwise.
+A device named flavour@width is the same flavour in narrower fingers. The block draws M1, M12, M7, M9 to M11 and the bias cell's MON in 2 um fingers, the core devices MCA, MCB and MNP in single 1.2 um fingers at L = 1.2 um and M8 in 4 um fingers, and a 2 um finger carries less current per um than a 5 um one: in ``tables-narrow-1`` the 5 um row scaled to 2 um misses a .op of one 2 um finger by more than 5 %, while the 2 um row holds within 2 %. A transistor of design/sizes.tcl reads the table of its own finger width where there is one, and the flavour's 5 um fingers otherwise.
 
 VSB takes 0, 0.4, 0.8 and 1.2 V. The sources of M2 and M6 sit between 0.7 and 0.95 V, and a table without body bias mispredicts gm2 by 15 to 19 %.
 
@@ -83,7 +83,7 @@ Capacitor table
 Resistor table
 --------------
 
-``chimatch tables`` also writes build/tables/resistors_CORNER.tsv, with the resistance of each poly resistor of fixed width at 0.5, 5 and 40 um, read by an operating point with 0.1 V across it. ``chimatch::lookup::resistance`` interpolates linearly in length between them and refuses a length outside. In build/tables/resistors_tt_27.tsv of ``make tables`` res_high_po_1p41 reads 393, 1429 and 9490 ohm, which lie on one straight line (230.3 ohm/um) within 0.1 ohm, so the end resistance is carried. The voltage coefficient of res_xhigh_po is left out. RREFN has about 1 V across it, and the extracted runs of the check below still hold V(vbn) within 0.7 mV. res_generic_po is not in the table, because the block's only one (RDAMP) carries no DC current.
+``chimatch tables`` also writes build/tables/resistors_CORNER.tsv, with the resistance of each poly resistor of fixed width at 0.5, 5 and 40 um, read by an operating point with 0.1 V across it. ``chimatch::lookup::resistance`` interpolates linearly in length between them and refuses a length outside. In build/tables/resistors_tt_27.tsv of ``make tables`` res_high_po_1p41 reads 393, 1429 and 9490 ohm, which lie on one straight line (230.3 ohm/um) within 0.1 ohm, so the end resistance is carried. The voltage coefficient of res_xhigh_po is left out. The bias core's resistor has about 0.22 V across it, and the extracted runs of the bias cell still hold V(vbn) within 0.4 mV. res_generic_po is not in the table, because the block's only one (RDAMP) carries no DC current.
 
 Noise table
 -----------
@@ -331,6 +331,59 @@ ngspice makes the body of res_xhigh_po, whose value depends on its own voltage, 
 
 The draft noise bench at tt_27 on the schematic (``tclsh bin/chimatch sim benches/noise.sp --corner tt_27``) gave a largest NF from 0.2 to 1.2 GHz of 5.3155 dB with the line and 5.3136 dB without it (the same deck in a folder without .spiceinit), and 5.5235 against 5.5190 dB at 0.1 GHz. The first cut's res_xhigh_po gate lines of 295 kohm sit behind 10 pF coupling capacitors, a corner near 54 kHz, so their noise moves NF by 0.002 to 0.005 dB in band.
 
+Bias network noise
+------------------
+
+The noise bench prints ``bias_nf_delta_db``, the greatest difference from 0.1 to 1.2 GHz between NF with every source and NF with the noise of the bias network taken out. The bias network is every device of ``bias_cgm`` and the gate lines R7 and R8. On the schematic these sources could be picked from ngspice's per-source vectors by name, but the extracted netlist numbers its devices (X0, X1 and so on), so the bench finds their noise by node instead.
+
+The bias network reaches the signal path through four noise currents: R7's between g1 and vbn, R8's between g4 and vbp, and the cell's own at its outputs vbn and vbp, where RFN and RFP feed the filter capacitors from the diodes. The bench places a 1 Tohm probe resistor across each of these node pairs (vbn to vss, vbp to vdd for the cell). A probe's noise current takes exactly the path of the current beside it, so its output noise times R_probe G is that current's share, where G is the conductance found across the same nodes by a 1 A test current at 1 Hz. The test current runs in a small-signal analysis, because the operating point resolves a DC step of a few millivolts only to about 1 %. Since the gates draw no current, G is 1/R7 and 1/R8 for the lines and 1/(RFN + 1/gm) for the cell. The probes load the nodes by 1 pS, and their own noise is subtracted from the total before NF is formed.
+
+The cell is therefore counted as the thermal noise of its output conductance. This leaves out the excess noise of its transistors over that of a resistor of 1/gm, and the noise that its branch currents put on the supplies through the bond wires. At tt_27 the bias network's noise from the probes is 0.97 to 0.995 of the sum of its named per-source vectors over the band, on the schematic and on the extracted netlist, and the probe beside R7 matches R7's own vectors within 1e-6.
+
+``tclsh tests/biasnoise.test`` checks the figure and the filtered line on the schematic at tt_27. It runs the bench with its noise plot written out, sums the vectors of the bias cell's devices and of R7 and R8 by name, and holds the bench's figure within 5 % of the result. A case checks that those vectors, with the rest, add up to the output noise within 1e-6. The hand check is the noise that RFN alone puts on vbn at 0.1 GHz, from a .noise with vbn as its output, against v² = 4kT R_FN / |1 + jωC (R_FN + 1/(gm + gds))|². Here gm and gds belong to the diode MON, and C is CFN plus M12's gate capacitance, whose gate-source part is reduced by the share of the gate voltage that M12's source follows through R12. R_FN comes from a 1 Hz test current across RFN. The tolerance is 2 %, because M12's drain node and the resistors' own capacitance at vbn are left out (about 0.3 %). The run printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - RFN
+     - 294.7 kohm
+   * - MON, 1/(gm + gds)
+     - 2.46 kohm
+   * - C at vbn (CFN 1265.0 fF)
+     - 1335.1 fF
+   * - RFN's noise at vbn, simulated
+     - 0.2798 nV/√Hz
+   * - RFN's noise at vbn, from the formula above
+     - 0.2804 nV/√Hz
+   * - ``bias_nf_delta_db``, bench
+     - 0.003638 dB
+   * - ``bias_nf_delta_db``, named sources
+     - 0.003713 dB
+
+On the extracted netlist (``tclsh bin/chimatch sim benches/noise.sp --corner C --netlist build/extracted/chimatch_lna.spice``) the figure is greatest at 0.1 GHz at every corner, where the lines' RC filters pass the most noise:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``bias_nf_delta_db``
+   * - tt_27
+     - 0.0030 dB
+   * - ss_80
+     - 0.0031 dB
+   * - ff_m20
+     - 0.0028 dB
+   * - sf_m20
+     - 0.0028 dB
+   * - sf_80
+     - 0.0032 dB
+   * - fs_m20
+     - 0.0027 dB
+   * - fs_80
+     - 0.0032 dB
+
 Active inductor
 ---------------
 
@@ -530,18 +583,194 @@ The two-tone case in tests/split.test runs the schematic netlist at tt_27 with t
 
 IIP3 does not peak at the split of equation 22 and rises by 0.7 dB towards the cancelling split. The expansion of equation 19 predicts the same direction at this block, because K5 and K6 are both negative and no real split cancels the third-order terms. The case that asserts a peak at the split, ``split-twotone-2``, fails and is kept on the pending list. The block's IIP3 lies about 8 dB below the output stage's own, so it is set before the output stage.
 
+Constant-gm bias cell
+---------------------
+
+The bias cell ``bias_cgm`` (xschem/bias_cgm.sch, layout/bias_cgm.tcl) is a beta multiplier whose current makes gm of its devices a ratio of resistors, so that the gm of every device biased from it holds over process and temperature better than a bias from a resistor and a diode. It replaces the first cut's ``bias_simple`` in the block. Its outputs are vbn, which biases M1 through R7 and M12 directly, and vbp, which biases M4 through R8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - kind and size
+     - role
+   * - MCA
+     - nfet_01v8, 1.2/1.2 um
+     - core diode, gate nr
+   * - MCB1 to MCB4
+     - nfet_01v8, 1.2/1.2 um each
+     - core device of K = 4, source at ns
+   * - RREFX, RREFH
+     - res_xhigh_po_1p41 of 0.76 um in series with res_high_po_0p69 of RREFH.l
+     - core resistor from ns to vss
+   * - MPA1 to MPA4, MPB1 to MPB4
+     - pfet_01v8, 5/0.5 um each
+     - 1:1 mirror that closes the loop, diode pr
+   * - MPN1 to MPN4, MON
+     - pfet_01v8 5/0.5 um each, nfet_01v8 2/0.15 um
+     - copy of the core current into a diode drawn like one finger of M1 and M12
+   * - MNP, RP, MOP
+     - nfet_01v8 1.2/1.2 um, res_xhigh_po_0p35 of RP.l, pfet_01v8 5/0.15 um
+     - vbp diode, drawn like one finger of M4, fed by a copy of the core current and by RP
+   * - RFN, CFN, RFP, CFP
+     - res_xhigh_po_0p35 of 40 um, cap_mim_m3_1 of 25 x 25 um
+     - gate-line filters of vbn (to vss) and vbp (to vdd)
+   * - MSG, MSD, MSU
+     - pfet_01v8 0.84/2 um, nfet_01v8 0.84/4 um, nfet_01v8 0.84/2 um
+     - start-up: an inverter from nr drives MSU, which pulls pr low while the core is off
+
+The core runs where VGS(MCA) - VGS(MCB) = I R, with MCB four times as wide as MCA. The res_high_po segment flattens the resistor's temperature coefficient. Note that ngspice 45 leaves the model card's body coefficient out of res_xhigh_po, so the simulated resistor differs from the kit's description by that coefficient over temperature. The start-up devices need finger widths of at least 0.8 um for the layout generator's bar wiring, so they are drawn at 0.84 um with the lengths doubled against a first study at 0.42 um.
+
+Prediction and sizing
+~~~~~~~~~~~~~~~~~~~~~
+
+``chimatch::bias::solve`` finds the cell's nets from the tables. The core is searched in the voltage across its resistor, from 5 mV upwards in steps of 20 mV, and the first sign change of the loop residual (what MPB delivers less what MCA takes, with MPA carrying V(ns)/R and MCB setting nr) is refined by regula falsi. Below the running state the residual is positive, so the zero-current state is never taken. The mirrors then set nb (vbn) and pb (vbp), where MOP feeds MNP and RP. tests/bias.test holds the solution on square-law tables against the closed form I = 1 / (2 k R^2) and its mirrors within 1e-3.
+
+``chimatch bias`` sizes the cell from the branch currents of the design at tt_27, which design/sizes.tcl keeps in its targets array (M2 347.1 uA and M4 1640 uA, the first cut's currents as predicted with its simple bias). It finds the vbn that gives M2 its current through M12 and the vbp that gives M4 its current, then the length of RREFH for which the cell gives that vbn, and the length of RP for which it gives that vbp, both rounded to the 5 nm grid. ``chimatch bias --write`` puts the lengths into design/sizes.tcl. The run for this chapter chose vbn 0.8083 V, vbp 0.9201 V, RREFH.l = 10.590 um and RP.l = 25.070 um.
+
+The gate lines must filter a decade below 100 MHz. ``chimatch bias`` prints each line's corner 1/(2 pi R C) from the resistor and capacitor tables at tt_27 and fails above 10 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - resistor
+     - capacitor
+     - corner
+   * - vbn
+     - RFN, 294.8 kohm
+     - CFN, 1.265 pF
+     - 0.427 MHz
+   * - vbp
+     - RFP, 294.8 kohm
+     - CFP, 1.265 pF
+     - 0.427 MHz
+
+Currents and gm over the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below is the .op of the extracted block, from ``tclsh bin/chimatch bias --netlist build/extracted/chimatch_lna.spice`` on the tables, netlists and layout of the commit that adds this chapter. Each gm is followed by its change against tt_27. The tool's prediction in the same run agrees with every current and gm of the table within 0.4 % and with vbn and vbp within 0.5 mV, and ``make check`` holds the prediction against the .op of the extracted block at all seven corners within 1.2 % in every current and gm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - core (uA)
+     - MON (uA)
+     - MOP (uA)
+     - vbn (V)
+     - vbp (V)
+     - gm1 (mS)
+     - gm2 (mS)
+     - gm3 + gm4 (mS)
+     - gm5 (mS)
+     - supply (mA)
+   * - tt_27
+     - 33.20
+     - 32.86
+     - 36.47
+     - 0.8087
+     - 0.9198
+     - 2.125
+     - 5.627
+     - 27.62
+     - 21.71
+     - 4.484
+   * - ss_80
+     - 45.41
+     - 44.96
+     - 46.96
+     - 0.8553
+     - 0.9091
+     - 2.015 (-5.2 %)
+     - 5.894 (+4.8 %)
+     - 27.03 (-2.1 %)
+     - 20.60
+     - 5.184
+   * - ff_m20
+     - 24.16
+     - 23.90
+     - 28.33
+     - 0.7685
+     - 0.9424
+     - 2.265 (+6.6 %)
+     - 6.031 (+7.2 %)
+     - 29.77 (+7.8 %)
+     - 24.31
+     - 4.272
+   * - sf_m20
+     - 25.57
+     - 25.16
+     - 28.48
+     - 0.7605
+     - 0.7886
+     - 2.123 (-0.1 %)
+     - 5.563 (-1.1 %)
+     - 26.13 (-5.4 %)
+     - 20.73
+     - 3.472
+   * - sf_80
+     - 41.36
+     - 41.17
+     - 43.91
+     - 0.7647
+     - 0.9237
+     - 2.158 (+1.5 %)
+     - 5.787 (+2.9 %)
+     - 27.99 (+1.3 %)
+     - 21.87
+     - 5.401
+   * - fs_m20
+     - 26.25
+     - 25.82
+     - 30.00
+     - 0.8569
+     - 0.9238
+     - 2.064 (-2.9 %)
+     - 5.415 (-3.8 %)
+     - 27.02 (-2.2 %)
+     - 21.36
+     - 3.675
+   * - fs_80
+     - 42.95
+     - 42.74
+     - 46.16
+     - 0.8634
+     - 1.0501
+     - 2.124 (-0.1 %)
+     - 5.657 (+0.5 %)
+     - 28.33 (+2.6 %)
+     - 22.06
+     - 5.625
+
+The project's target is gm1, gm2 and gm3 + gm4 within 5 % of tt_27 at every corner. The cell meets it at 16 of 21 points. The misses are gm1 at ss_80 (-5.2 %), gm1, gm2 and gm3 + gm4 at ff_m20 (+6.6, +7.2 and +7.8 %) and gm3 + gm4 at sf_m20 (-5.4 %), and each stands on the pending list as a ``predict:CORNER:VIEW:spread(gmN)`` row for the tool's prediction and for the extracted block. ``chimatch bias`` fails on a miss that is not listed and on a listed row that holds. One lever was tried: M12 was moved from 5 um fingers (16) into 2 um fingers (44) like MON and M1, because a 2 um finger and a 5 um finger track differently over the corners. The tool predicted gm2 at ff_m20 at +27.4 % with the 5 um fingers and +7.4 % with the 2 um fingers.
+
+Supply current
+~~~~~~~~~~~~~~
+
+The loop raises every current at 80 C, where the core resistor has fallen. The .op supply current of the extracted block (table above) is highest at fs_80 with 5.625 mA, and the 80 C corners give 5.184 (ss_80), 5.401 (sf_80) and 5.625 mA (fs_80), so all lie under the 6 mA row. The schematic draws more, because its multi-finger instances simulate apart from the drawn fingers: the start-up bench's .op gave 5.520, 5.938 and 5.944 mA at ss_80, sf_80 and fs_80. The dc bench of the sign-off will judge the row on the extracted block.
+
+Start-up
+~~~~~~~~
+
+benches/startup.sp is the sign-off bench of the row ``startup``. It takes the intended values from an .op of the same deck, the voltage across the core resistor V(ns) and the supply current, and requires V(ns) above 50 mV there, so that an .op in the zero-current state (well under 1 mV) cannot serve as the reference. It then runs four transients: a supply ramp from 0 in 1 us, a ramp in 10 ms, a dropout from full supply (0 V within 50 ns, held 1 us, restored within 50 ns), and a release from the zero-current state, in which switches hold nr at vss and pr at vdd for the first microsecond at full supply. Each run passes only if every sample of its closing window (the last 20 us, the last 1 ms of the slow ramp, and 180 to 200 us after the release) lies within 10 % of the .op value in V(ns) and in the supply current, so a bias that stays off, settles at a wrong current or oscillates fails. ``started`` is 1 only if all of them pass. The windows open late because the 100 nF DC blocks at in and out take some 50 us to settle the supply current after a ramp, and longer after the release, where in and out start from the levels of a block without bias.
+
+The bench reads only V(ns) and the supply current, because the extracted netlist renumbers devices. ``signoff sim signoff/lna.toml startup --corner ff_m20`` gave started = 1 on the extracted block, and the sign-off run of the commit that adds this chapter gives 1 at all seven corners.
+
+The planted fault tests/faults/startup_removed.patch removes the start-up circuit (MSG, MSD and MSU) from the schematic and the layout. On the schematic at ff_m20 the core then stays off after the 1 us ramp and after the release (``tclsh tests/startup.test``), but it settles after the 10 ms ramp, because leakage starts the core during the ramp, so the case that requires the slow ramp to fail is kept as a listed miss. On the extracted block the 1 us ramp starts the core without the start-up circuit at every corner, and only the release from the zero-current state tells the two apart.
+
 Prediction of the DC point
 --------------------------
 
 ``chimatch predict --corner C`` solves the block's DC point from design/sizes.tcl, the corner's device table and its resistor table, prints a short table and writes build/predict/C.tsv in the units of the .op table. Every node is found by bisection with 40 halvings inside a bracket of physical voltages, in this order:
 
-1. The bias references. RREFN feeds the diode MREFN, so (vdd - V(vbn))/RREFN = ID(MREFN), and RREFP loads the diode MREFP in the same way. RFN, RFP, R7 and R8 carry no DC current, so the gates of M1 and M12 sit at V(vbn) and the gate of M4 at V(vbp).
+1. The bias cell, as in the chapter below. RFN, RFP, R7 and R8 carry no DC current, so the gates of M1 and M12 sit at V(vbn) and the gate of M4 at V(vbp).
 2. The boost device. M1 at VGS = V(vbn) is loaded by R1, so (vdd - V(g2))/R1 = ID(M1) with VDS = V(g2).
 3. The input node. At each V(in) the sink M12 with R12 gives I12 (its source solved with VSB = V(s12)), and M2 with R3 gives I2 (its drain solved with VSB = V(in)). V(in) is where I2 = I12, because the coupling capacitors block every other DC path.
 4. The node d3 with the active inductor's port, as in the chapter above.
 5. The output node, where M6 (VSB = V(out)) passes what M5 sinks at VGS = V(d3).
 
-The supply current is the sum of RREFN, MREFP, M1, M2, M4, M6, M7 and M10. MDEC has no drain-source voltage, is drawn at L = 10 um outside the table, and is predicted to carry nothing. The residual of each step changes sign once inside its bracket, and a step whose bracket holds no root fails with its ends. tests/predict.test solves the block on a table in which every device conducts g (VGS - Vt) per finger whatever VDS and VSB, with resistors of a + b L, and holds every net, mirror current and the supply current within 1e-6 of the closed form written in the test.
+The supply current is the sum of MPA, MPB, MPN, MOP, M1, M2, M4, M6, M7 and M10. MDEC has no drain-source voltage, is drawn at L = 10 um outside the table, and is predicted to carry nothing, and so are the start-up devices MSG, MSD and MSU once the loop runs. The residual of each step changes sign once inside its bracket, and a step whose bracket holds no root fails with its ends. tests/predict.test solves the block on a table in which every device conducts g (VGS - Vt) per finger whatever VDS and VSB, with resistors of a + b L, and holds every net within 0.1 mV and every mirror current and the supply current within 1e-3 of the closed form written in the test. The bias core of that table follows the square law k/2 (VGS - Vt)^2 on a 5 mV grid, because a linear law gives a beta multiplier no running state.
 
 At tt_27 ``tclsh bin/chimatch predict --corner tt_27`` gave:
 
@@ -554,39 +783,75 @@ At tt_27 ``tclsh bin/chimatch predict --corner tt_27`` gave:
      - VGS (V)
      - VDS (V)
      - gm (mS)
-   * - MREFN
-     - nfet_01v8@2
-     - 31.5
-     - 0.805
-     - 0.805
-     - 0.375
-   * - MREFP
+   * - MCA
+     - nfet_01v8@1p2
+     - 31.9
+     - 1.121
+     - 1.121
+     - 0.108
+   * - MCB
+     - nfet_01v8@1p2
+     - 33.2
+     - 0.899
+     - 0.474
+     - 0.233
+   * - MPA
      - pfet_01v8
-     - 72.9
+     - 33.2
+     - 1.104
+     - 1.104
+     - 0.372
+   * - MPB
+     - pfet_01v8
+     - 31.9
+     - 1.104
+     - 0.679
+     - 0.359
+   * - MPN
+     - pfet_01v8
+     - 32.9
+     - 1.104
+     - 0.992
+     - 0.369
+   * - MON
+     - nfet_01v8@2
+     - 32.9
+     - 0.808
+     - 0.808
+     - 0.385
+   * - MNP
+     - nfet_01v8@1p2
+     - 31.5
+     - 1.121
+     - 0.920
+     - 0.107
+   * - MOP
+     - pfet_01v8
+     - 36.5
      - 0.880
      - 0.880
-     - 0.642
+     - 0.321
    * - M1
      - nfet_01v8@2
-     - 192.0
-     - 0.805
-     - 1.655
-     - 2.079
+     - 198.5
+     - 0.808
+     - 1.651
+     - 2.117
    * - M12
-     - nfet_01v8
+     - nfet_01v8@2
      - 347.1
-     - 0.721
-     - 0.739
-     - 5.881
+     - 0.724
+     - 0.735
+     - 5.821
    * - M2
      - nfet_01v8
      - 347.1
      - 0.832
-     - 0.843
-     - 5.633
+     - 0.848
+     - 5.635
    * - M3
      - nfet_01v8_lvt
-     - 1280.0
+     - 1281.0
      - 0.684
      - 0.684
      - 14.310
@@ -619,10 +884,10 @@ At tt_27 ``tclsh bin/chimatch predict --corner tt_27`` gave:
      - 84.1
      - 0.684
      - 0.794
-     - 0.943
+     - 0.944
    * - M9
      - nfet_01v8@2
-     - 359.3
+     - 359.4
      - 0.876
      - 0.539
      - 3.665
@@ -637,15 +902,9 @@ At tt_27 ``tclsh bin/chimatch predict --corner tt_27`` gave:
      - 144.1
      - 0.816
      - 0.816
-     - 1.631
-   * - MDEC
-     - nfet_01v8
-     - 0.0
-     - 1.800
-     - 0.000
-     - 0.000
+     - 1.632
 
-The nets are V(vbn) 0.805, V(vbp) 0.920, V(g2) 1.656, V(in) 0.823, V(s12) 0.084, V(d2) 1.667, V(d3) 0.684 and V(out) 0.734 V, and the supply current is 4.449 mA.
+The repeated instances count as one device (MCB, MPA, MPB and MPN are four each). The nets are V(vbn) 0.808, V(vbp) 0.920, V(g2) 1.651, V(in) 0.819, V(s12) 0.084, V(d2) 1.667, V(d3) 0.684 and V(out) 0.734 V, and the supply current is 4.487 mA.
 
 Small-signal prediction
 -----------------------
@@ -876,7 +1135,7 @@ Unless ``--dc-only`` is given, the check also runs benches/sp.sp, benches/noise.
 
 A figure that misses must stand in signoff/pending as predict:CORNER:VIEW:FIGURE, with VIEW schematic or extracted (for example predict:tt_27:schematic:M1.id), and ``check`` shows it as listed. It exits with 1 when a miss is not listed, when a listed figure holds, and when a listed figure is no longer checked, so the list stays true in both directions. CI runs ``make check``, which checks tt_27, ss_80 and ff_m20 on the schematic and tt_27 on the extracted block with the benches, and ss_80 and ff_m20 on the extracted block at DC only, so that every listed row is held in every landing.
 
-The six runs below were made with ``tclsh bin/chimatch check --corner C`` and ``tclsh bin/chimatch check --corner C --netlist build/extracted/chimatch_lna.spice`` on the tables, netlists and layout of the commit that adds this chapter. Each entry is the difference from the .op, relative for currents and gm and in mV for nets. An entry marked listed misses its tolerance and stands on the pending list.
+The six runs below describe the first cut with its simple bias cell (RREFN into the diode MREFN, RREFP under the diode MREFP), before the constant-gm cell replaced it. The runs with the constant-gm cell are summed up in the chapter on that cell. The six runs were made with ``tclsh bin/chimatch check --corner C`` and ``tclsh bin/chimatch check --corner C --netlist build/extracted/chimatch_lna.spice`` on the tables, netlists and layout of the commit that adds this chapter. Each entry is the difference from the .op, relative for currents and gm and in mV for nets. An entry marked listed misses its tolerance and stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -1164,7 +1423,7 @@ The six runs below were made with ``tclsh bin/chimatch check --corner C`` and ``
 
 The extracted block agrees with the prediction within 0.6 % in every current and gm and within 1.3 mV in every net at all three corners. The schematic misses, and the misses come from the schematic's instances, not from the tables. A schematic transistor is one instance with nf fingers (M1 is W = 8 um with nf = 4), while the layout draws the fingers as separate devices that the extraction lists one by one. One nf = 4, W = 8 um nfet_01v8 at VGS = 0.8 V and VDS = 1.6 V carries 1.252 times the current of four separate 2 um fingers at tt_27, and 1.720 times at ff_m20, as ``tclsh tests/dcpoint.test`` printed in the cases ``dcpoint-nf-tt_27`` and ``dcpoint-nf-ff_m20``. The bias cell's MREFN (one finger) holds in both views. M1 and what follows from its current (V(g2), V(in), M12 and M2) miss on the schematic, and the active inductor's 2 um devices miss at ff_m20. Every figure that a bench reads on the schematic carries this error, up to 39 % in M1's current at ff_m20, so the sign-off figures are the extracted ones.
 
-The small-signal rows of the four full runs of ``make check`` on the tables, netlists and layout of the commit that adds them are below. Each entry is the prediction, the bench figure and their difference in dB. An entry marked listed stands on the pending list.
+The small-signal rows of the four full runs of ``make check`` on the tables, netlists and layout of the commit that adds them are below, again with the simple bias cell. Each entry is the prediction, the bench figure and their difference in dB. An entry marked listed stands on the pending list.
 
 .. list-table::
    :header-rows: 1

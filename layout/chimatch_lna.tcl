@@ -3,7 +3,7 @@ set status [catch {
     set sizefile [file join $root design sizes.tcl]
     if {![file readable $sizefile]} {error "cannot read $sizefile"}
     source $sizefile
-    foreach script {lib.tcl active_inductor.tcl bias_simple.tcl} {
+    foreach script {lib.tcl active_inductor.tcl bias_cgm.tcl} {
         source [file join $root layout $script]
     }
 
@@ -13,7 +13,7 @@ set status [catch {
     cd $out
 
     build_active_inductor
-    build_bias_simple
+    build_bias_cgm
 
     lay::new_cell chimatch_lna
     foreach device {M1 M2 M12 M5 M6} {
@@ -107,7 +107,7 @@ set status [catch {
         [part R7 res {g1 vbn vss}] \
         [part R8 res {g4 vbp vss}] \
         [part AI cell {port d3 vdd vdd vss vss} active_inductor] \
-        [part BIAS cell {vbn vbn vbp vbp vdd vdd vss vss} bias_simple]]
+        [part BIAS cell {vbn vbn vbp vbp vdd vdd vss vss} bias_cgm]]
     set placed [lay::row $rest $x 0 up]
     lappend terminals {*}[dict get $placed terminals]
     lappend footprints {*}[dict get $placed footprints]
@@ -154,7 +154,7 @@ set status [catch {
     set area [expr {($bx2 - $bx1) * ($by2 - $by1) * $lay::grid * $lay::grid}]
     puts [format "size_um = %.1f x %.1f" [expr {($bx2 - $bx1) * $lay::grid}] [expr {($by2 - $by1) * $lay::grid}]]
 
-    writeall force {*}$lay::defs active_inductor bias_simple chimatch_lna
+    writeall force {*}$lay::defs active_inductor bias_cgm chimatch_lna
     puts [format "area_um2 = %.1f" $area]
 } message]
 if {$status} {

@@ -110,7 +110,7 @@ test check-worst-7 {the worst IIP3 is the largest difference in size, in both or
 } -result {iip3 iip3}
 
 # pending list
-test check-listed-1 {only the predict rows of the corner and view are read, globs left out} -body {
+test check-listed-1 {only the predict rows of the corner and view are read, globs and spread rows left out} -body {
     dict keys [chimatch::check::listed [file join $cases check_pending.txt] tt_27 schematic]
 } -result {M1.id v(in)}
 
@@ -175,6 +175,27 @@ test check-names-2 {a simulated device that matches no schematic transistor fail
 test check-names-3 {two schematic transistors on the same nets fail} -body {
     chimatch::check::design_names [file join $cases check_ambiguous.spice] $fingers
 } -returnCodes error -errorCode CHIMATCH -match glob -result {check: M1 and M2 share their nets*}
+
+test check-names-4 {instances repeated in parallel count as one transistor} -body {
+    chimatch::check::design_names [file join $cases check_repeated.spice] [dict create \
+        x1 [simulated_device x1 sky130_fd_pr__pfet_01v8 {xbias_pr xbias_pr vdd vdd} 8e-6 9e-5] \
+        x2 [simulated_device x2 sky130_fd_pr__pfet_01v8 {xbias_pr xbias_pr vdd vdd} 8e-6 9e-5] \
+        x3 [simulated_device x3 sky130_fd_pr__nfet_01v8 {xbias_pr xbias_pr vss vss} 3e-5 1e-4]]
+} -result {x1 MPA x2 MPA x3 MCA}
+
+test check-names-5 {instances on the same nets with different names fail} -body {
+    chimatch::check::design_names [file join $cases check_repeated_other.spice] $fingers
+} -returnCodes error -errorCode CHIMATCH -match glob -result {check: MPA1 and MPB1 share their nets*}
+
+test check-worst-floor-1 {a figure under the floor, such as a start-up device's leakage, is passed over} -body {
+    set rows [list {MSG.id id 0.0 5e-10 -1.0 held} {M1.id id 1.9e-4 2.3e-4 -0.17 missed} {M2.id id 3.4e-4 3.5e-4 -0.03 held}]
+    list [lindex [chimatch::check::worst $rows id] 0] [lindex [chimatch::check::worst [lreverse $rows] id] 0]
+} -result {M1.id M1.id}
+
+test check-worst-floor-2 {a figure just above the floor counts} -body {
+    set rows [list {MSG.id id 0.0 1.01e-8 -1.0 missed} {M1.id id 1.9e-4 2.3e-4 -0.17 missed}]
+    list [lindex [chimatch::check::worst $rows id] 0] [lindex [chimatch::check::worst [lreverse $rows] id] 0]
+} -result {MSG.id MSG.id}
 
 test check-sums-1 {the currents and gm of the fingers of one transistor add} -body {
     set sums [chimatch::check::simulated [dict create devices $fingers] \
@@ -461,7 +482,7 @@ set result [chimatch::check::run tt_27 pending $empty dc_only 1]
 
 test check-run-1 {every transistor, net and the supply current get a row} -body {
     llength [dict get $result rows]
-} -result 39
+} -result 57
 
 test check-run-2 {with nothing listed, every miss is an error and nothing else is} -body {
     set missed [lmap row [dict get $result rows] {
@@ -475,7 +496,7 @@ test check-run-3 {the report ends with the counts and the errors} -body {
     set lines [split [chimatch::check::report $result] \n]
     set counts [lsearch -inline -glob $lines {* held, * listed misses, * unlisted misses}]
     regexp {^(\d+) held, 0 listed misses, (\d+) unlisted misses$} $counts -> held missed
-    expr {$held + $missed == 39 && $missed == [llength [dict get $result errors]]}
+    expr {$held + $missed == 57 && $missed == [llength [dict get $result errors]]}
 } -result 1
 
 test check-run-4 {a check without the benches fails on each listed bench figure, which it cannot hold} -body {
@@ -488,7 +509,7 @@ test check-run-4 {a check without the benches fails on each listed bench figure,
         string cat "predict:tt_27:schematic:$figure is on the pending list, and a check with dc_only does not run its bench"
     }]
     list [llength [dict get $dc rows]] [expr {[concat $unchecked $missed] eq [dict get $dc errors]}] [dict exists $dc simulated]
-} -result {39 1 0}
+} -result {57 1 0}
 
 # a whole run with the benches, the stub standing in for the predicted response
 set full_failure {}
@@ -502,8 +523,8 @@ if {[catch {chimatch::check::run tt_27 pending $empty response $response} full]}
 
 test check-run-5 {the eight bench rows follow the DC rows} -body {
     set rows [dict get $full rows]
-    list [llength $rows] [lmap row [lrange $rows 39 end] {lindex $row 0}]
-} -result [list 47 [chimatch::check::response_figures]]
+    list [llength $rows] [lmap row [lrange $rows 57 end] {lindex $row 0}]
+} -result [list 65 [chimatch::check::response_figures]]
 
 test check-run-6 {the simulated rows carry the bench figures, IIP3 from the tone level} -body {
     set simulated [dict get $full simulated]

@@ -40,6 +40,11 @@ test cli-2.4 {predict prints the short table and writes the prediction} -body {
         [file exists [file join $root build predict tt_27.tsv]]
 } -result {0 1 1}
 
+test cli-2.10 {bias with an unknown option is a bad call} -body {
+    lassign [run_chimatch bias --netlists build/extracted/chimatch_lna.spice] code output
+    list $code [string match {chimatch: unknown option --netlists*usage: chimatch command*} $output]
+} -result {2 1}
+
 test cli-2.5 {op with an unknown option is a bad call} -body {
     lassign [run_chimatch op --corners tt_27] code output
     list $code [string match {chimatch: unknown option --corners*usage: chimatch command*} $output]

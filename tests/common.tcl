@@ -174,6 +174,15 @@ proc schematic_devices {} {
                 dict set attributes $key $value
             }
             set name [dict get $attributes name]
+            # instances repeated in parallel (MCB1 to MCB4) share the sizes of MCB
+            set base [regsub {^(M[A-Z]+)\d+$} $name {\1}]
+            if {$base ne $name && [dict exists $devices $base]} {
+                if {[dict remove [dict get $devices $base attributes] name] ne [dict remove $attributes name]} {
+                    error "$name differs from the other instances of $base"
+                }
+                continue
+            }
+            set name $base
             if {[dict exists $devices $name]} {
                 error "$name is placed twice in the schematics"
             }
@@ -189,4 +198,22 @@ proc same_number {value expected} {
         return 0
     }
     return [expr {abs($value - $expected) <= 1e-9 * max(1.0, abs($expected))}]
+}
+
+# square-law rows, k/2 (vgs - vt)^2 per finger whatever vds and vsb, on a 5 mV
+# grid so that the interpolation stays within 2e-4 of the law; the bias core
+# needs them, because a linear law gives a beta multiplier no running state
+proc square_rows {flavour length width k threshold} {
+    set rows {}
+    foreach vsb {0.0 0.4 0.8 1.2} {
+        foreach vds {0.0 0.9 1.8} {
+            for {set step 0} {$step <= 360} {incr step} {
+                set vgs [format %.4g [expr {$step * 0.005}]]
+                set over [expr {max(0.0, $vgs - $threshold)}]
+                lappend rows [list $flavour $length $width $vsb $vds $vgs [expr {0.5 * $k * $over * $over}] \
+                    [expr {$k * $over}] 0 0 1e-15 2e-15 3e-15 4e-15 5e-15 $threshold 1 1e9 0 0 1e-16 2e-16]
+            }
+        }
+    }
+    return $rows
 }

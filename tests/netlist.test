@@ -89,7 +89,8 @@ test netlist-1.5 {every kit device carries the sizes of design/sizes.tcl} -body 
     set wrong {}
     dict for {subckt content} [netlist] {
         dict for {instance device} [dict get $content devices] {
-            set name [string range $instance 1 end]
+            # instances repeated in parallel (XMCB1 to XMCB4) carry the sizes of MCB
+            set name [regsub {^(M[A-Z]+)\d+$} [string range $instance 1 end] {\1}]
             set params [dict get $device params]
             switch -glob -- [dict get $device model] {
                 sky130_fd_pr__?fet_* {set fields $mos; set unit m}

@@ -26,8 +26,12 @@ foreach {flavour length slope threshold} [list nfet_01v8 0.15 $gn $vtn nfet_01v8
         }
     }
 }
+set kn 1e-4
+set kp 1e-4
+lappend rows {*}[square_rows nfet_01v8@1p2 1.2 1.2 $kn $vtn] {*}[square_rows pfet_01v8 0.5 5.0 $kp $vtp]
 set linear [chimatch::lookup::from_rows $rows]
-set laws {res_xhigh_po_0p35 3000 res_xhigh_po_0p69 3000 res_high_po_1p41 300 res_high_po_5p73 100}
+set laws {res_xhigh_po_0p35 3000 res_xhigh_po_0p69 3000 res_xhigh_po_1p41 300 res_high_po_0p69 1000
+    res_high_po_1p41 300 res_high_po_5p73 100}
 set resistor_rows {}
 dict for {model slope} $laws {
     foreach length {0.5 40} {
@@ -54,10 +58,14 @@ proc ohms {name} {
     expr {[dict get $::laws $model] * [dict get $::sizes $name.l] + 50.0}
 }
 
-# closed form of the block on the linear table
+# closed form of the block on the linear table: the core's VGS difference
+# sqrt(2I/k) (1 - 1/2) across R gives I = 1 / (2 k R^2), MON is linear, and MOP
+# feeds MNP's I and RP
 set vdd 1.8
-set vbn [expr {($vdd / [ohms RREFN] + [fingers MREFN] * $gn * $vtn) / (1 / [ohms RREFN] + [fingers MREFN] * $gn)}]
-set vsgp [expr {($vdd / [ohms RREFP] + [fingers MREFP] * $gp * $vtp) / (1 / [ohms RREFP] + [fingers MREFP] * $gp)}]
+set iref [expr {1.0 / (2 * $kn * pow([ohms RREFX] + [ohms RREFH], 2))}]
+set vbn [expr {$vtn + $iref / ([fingers MON] * $gn)}]
+set vsgp [expr {($iref + $vdd / [ohms RP] + [fingers MOP] * $gp * $vtp) / ([fingers MOP] * $gp + 1 / [ohms RP])}]
+set iop [expr {[fingers MOP] * $gp * ($vsgp - $vtp)}]
 set i1 [expr {[fingers M1] * $gn * ($vbn - $vtn)}]
 set vg2 [expr {$vdd - [ohms R1] * $i1}]
 set vs12 [expr {[fingers M12] * $gn * ($vbn - $vtn) / (1 / [ohms R12] + [fingers M12] * $gn)}]
@@ -72,14 +80,13 @@ set i5 [expr {[fingers M5] * $gl * ($vd3 - $vtl)}]
 set vout [expr {$vd2 - $vtn - $i5 / ([fingers M6] * $gn)}]
 set i8 [expr {[fingers M8] * $gl * ($vd3 - $vtl)}]
 set i10 [expr {[fingers M10] / [fingers M7] * $i8}]
-set ip [expr {[fingers MREFP] * $gp * ($vsgp - $vtp)}]
-set idd [expr {($vdd - $vbn) / [ohms RREFN] + $ip + $i1 + $i12 + $i4 + $i5 + $i8 + $i10}]
+set idd [expr {3 * $iref + $iop + $i1 + $i12 + $i4 + $i5 + $i8 + $i10}]
 
-test predict-solve-1 {the nets of the linear table agree with the closed form} -body {
+test predict-solve-1 {the nets of the linear table agree with the closed form within 0.1 mV} -body {
     set nets [dict get [chimatch::predict::solve $linear $resistors $sizes $vdd] nets]
     set misses {}
     foreach {net expected} [list vbn $vbn vbp [expr {$vdd - $vsgp}] g2 $vg2 in $vin s12 $vs12 d2 $vd2 d3 $vd3 out $vout] {
-        if {![close_to [dict get $nets $net] $expected]} {
+        if {abs([dict get $nets $net] - $expected) > 1e-4} {
             lappend misses "$net [dict get $nets $net] against $expected"
         }
     }
@@ -93,7 +100,7 @@ test predict-solve-2 {the hand solution keeps every device on and inside the tab
 set block [chimatch::predict::block tt_27 tables $tables]
 
 test predict-block-1 {the supply current is the sum of the branches from vdd} -body {
-    close_to [dict get $block idd] $idd
+    close_to [dict get $block idd] $idd 1e-3
 } -result 1
 
 test predict-block-2 {gm and cgg of a device are its fingers times the table's} -body {
@@ -103,9 +110,9 @@ test predict-block-2 {gm and cgg of a device are its fingers times the table's} 
 
 test predict-block-3 {each mirror carries its hand current} -body {
     set misses {}
-    foreach {name expected} [list M1 $i1 M12 $i12 M2 $i12 M4 $i4 M5 $i5 M6 $i5 M7 $i8 M10 $i10 MREFP $ip] {
+    foreach {name expected} [list M1 $i1 M12 $i12 M2 $i12 M4 $i4 M5 $i5 M6 $i5 M7 $i8 M10 $i10 MOP $iop MCA $iref MCB $iref MPN $iref MNP $iref] {
         set value [dict get $block transistors $name id]
-        if {![close_to $value $expected]} {
+        if {![close_to $value $expected 1e-3]} {
             lappend misses "$name $value against $expected"
         }
     }
@@ -119,9 +126,34 @@ test predict-block-4 {the decoupling device carries nothing and has no table cap
 
 test predict-block-5 {terminal voltages of M2 follow from its nets} -body {
     set m2 [dict get $block transistors M2]
-    list [close_to [dict get $m2 vsb] $vin] [close_to [dict get $m2 vds] [expr {$vd2 - $vin}]] \
-        [close_to [dict get $m2 vgs] [expr {$vg2 - $vin}]]
+    list [close_to [dict get $m2 vsb] $vin 1e-3] [close_to [dict get $m2 vds] [expr {$vd2 - $vin}] 1e-3] \
+        [close_to [dict get $m2 vgs] [expr {$vg2 - $vin}] 1e-3]
 } -result {1 1 1}
+
+# sizing of the bias cell: the targets set vbn and vbp, and the hand inverse of
+# the closed form gives the lengths, I = 1 / (2 k R^2) for RREFH and
+# vbp / (I(MOP) - I) for RP, each rounded to the 5 nm grid
+set sized [chimatch::bias::size tables $tables]
+
+test predict-size-1 {vbn carries M2's target current through M12} -body {
+    set input [chimatch::predict::input_side $linear $resistors $sizes $vdd [dict get $sized levels vbn]]
+    close_to [dict get $input i12] [dict get $sized targets M2.id] 1e-5
+} -result 1
+
+test predict-size-2 {the chosen core length gives the current that MON needs for vbn} -body {
+    set needed [expr {[fingers MON] * $gn * ([dict get $sized levels vbn] - $vtn)}]
+    set r [expr {1.0 / sqrt(2 * $kn * $needed)}]
+    set length [expr {($r - [ohms RREFX] - 50.0) / [dict get $laws res_high_po_0p69]}]
+    expr {abs([dict get $sized lengths RREFH.l] - $length) <= 0.003 + 1e-3 * $length}
+} -result 1
+
+test predict-size-3 {the chosen RP takes what MOP gives beyond MNP} -body {
+    set needed [expr {[fingers MON] * $gn * ([dict get $sized levels vbn] - $vtn)}]
+    set vbp [dict get $sized levels vbp]
+    set iop [expr {[fingers MOP] * $gp * ($vdd - $vbp - $vtp)}]
+    set length [expr {($vbp / ($iop - $needed) - 50.0) / [dict get $laws res_xhigh_po_0p35]}]
+    expr {abs([dict get $sized lengths RP.l] - $length) <= 0.003 + 2e-3 * $length}
+} -result 1
 
 # inputs
 test predict-input-1 {a corner without a device table fails} -body {
@@ -212,7 +244,7 @@ test predict-write-1 {the written prediction says what wrote it and keeps the un
 test predict-summary-1 {the short table has a row per transistor and the supply current} -body {
     set lines [split [chimatch::predict::summary $block] \n]
     list [llength $lines] [string match "supply current *" [lindex $lines end]]
-} -result {18 1}
+} -result {27 1}
 
 # drain-voltage derivatives on a table with channel-length modulation, worked out here:
 # id = k (vgs - vt)(1 + lambda vds), so d gm / d vds = k lambda and gds has no VDS slope

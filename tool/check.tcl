@@ -52,7 +52,14 @@ proc ::chimatch::check::design_names {schematic simulated} {
         set name [string toupper [string range [lindex [split $path .] end] 1 end]]
         set key [key $model $nets]
         if {[dict exists $names $key]} {
-            ::chimatch::fail "check: [dict get $names $key] and $name share their nets in $schematic"
+            # instances repeated in parallel (MCB1 to MCB4) count as one device;
+            # M1 and M2 are no such pair, so the name must keep letters after M
+            set other [dict get $names $key]
+            set base [regsub {\d+$} $name {}]
+            if {![regexp {^M[A-Z]+$} $base] || $base ne [regsub {\d+$} $other {}]} {
+                ::chimatch::fail "check: $other and $name share their nets in $schematic"
+            }
+            set name $base
         }
         dict set names $key $name
     }
@@ -144,6 +151,8 @@ proc ::chimatch::check::listed {path corner view} {
             ::chimatch::fail "check: cannot read the pending row '$name' (predict:CORNER:VIEW:FIGURE)"
         }
         lassign $parts unused row_corner row_view figure
+        # the spread of gm over the corners belongs to chimatch bias
+        if {[string match spread(*) $figure]} continue
         if {$row_corner eq $corner && $row_view eq $view} {
             dict set figures $figure [string trim [string range $line [string length $name] end]]
         }
@@ -181,11 +190,14 @@ proc ::chimatch::check::verdict {rows listed corner view} {
     return [list $result $errors]
 }
 
-# the row of a kind whose difference is greatest in size
+# the row of a kind whose difference is greatest in size; a device whose
+# simulated figure lies under the floor (a start-up device's leakage) is passed over
 proc ::chimatch::check::worst {rows kind} {
     set found {}
+    set tolerance [tolerance $kind]
     foreach row $rows {
         if {[lindex $row 1] ne $kind} continue
+        if {[dict exists $tolerance floor] && abs([lindex $row 3]) < [dict get $tolerance floor]} continue
         if {$found eq {} || abs([lindex $row 4]) > abs([lindex $found 4])} {
             set found $row
         }

@@ -16,6 +16,12 @@ commands:
                       the prediction against .op and the sp, noise and two-tone
                       benches, held against the tolerances and against the predict:
                       rows of signoff/pending; --dc-only leaves out the benches
+  bias ?--write? ?--netlist file?
+                      sizes the constant-gm cell for the branch currents in the
+                      sizes file's targets (--write puts them into it), and prints
+                      its currents, gm1, gm2, gm3 + gm4 and gm5 at every corner,
+                      predicted and, with a netlist, from .op; a gm outside 5 % of
+                      tt_27 must stand in signoff/pending
   op ?--corner name? ?--netlist file?
                       operating point of every transistor into build/op/
   sim bench ?--corner name? ?--netlist file?
@@ -51,6 +57,9 @@ proc ::chimatch::main {arguments} {
             }
             size {
                 fail "$command is not built yet"
+            }
+            bias {
+                return [cli::bias {*}$rest]
             }
             help - -help - --help {
                 puts $usage
@@ -237,6 +246,69 @@ proc ::chimatch::cli::check {args} {
     set errors [llength [dict get $result errors]]
     if {$errors} {
         ::chimatch::fail "check: $errors figure(s) disagree with signoff/pending"
+    }
+    return 0
+}
+
+proc ::chimatch::cli::bias {args} {
+    set root $::chimatch::root
+    set write [expr {"--write" in $args}]
+    set options [options [lsearch -all -inline -not -exact $args --write] [dict create netlist {} \
+        pending [file join $root signoff pending]]]
+    set sizes [::chimatch::sizes::default_path]
+    set sized [::chimatch::bias::size]
+    set lines [list "sizing at tt_27 for M2 [format %.1f [expr {[dict get $sized targets M2.id] * 1e6}]] uA and M4 [format %.1f [expr {[dict get $sized targets M4.id] * 1e6}]] uA: vbn [format %.4f [dict get $sized levels vbn]] V, vbp [format %.4f [dict get $sized levels vbp]] V"]
+    dict for {key value} [dict get $sized lengths] {
+        lappend lines [format "%s = %.3f um" $key $value]
+    }
+    if {$write} {
+        ::chimatch::bias::write $sizes [dict get $sized lengths]
+        lappend lines "written to $sizes"
+    }
+
+    set predicted [::chimatch::bias::corners]
+    set prediction [::chimatch::predict::block tt_27]
+    dict for {line filter} [::chimatch::bias::filters $prediction] {
+        lappend lines [format "%s line: %s %.1f kohm, %s %.3f pF, corner %.3f MHz%s" $line \
+            [dict get $filter resistor] [expr {[dict get $filter r] / 1e3}] [dict get $filter capacitor] \
+            [expr {[dict get $filter c] * 1e12}] [expr {[dict get $filter frequency] / 1e6}] \
+            [expr {[dict get $filter held] ? "" : ", above 10 MHz"}]]
+        if {![dict get $filter held]} {
+            set failed 1
+        }
+    }
+    lappend lines "" [::chimatch::bias::report $predicted "predicted by the tool"]
+    set views [list tool $predicted]
+    if {[dict get $options netlist] ne {}} {
+        set netlist [dict get $options netlist]
+        set simulated [::chimatch::bias::simulated $netlist]
+        set view [::chimatch::check::view $netlist]
+        lappend lines "" [::chimatch::bias::report $simulated ".op of $netlist"]
+        lappend views $view $simulated
+    }
+    set errors {}
+    foreach {view table} $views {
+        lassign [::chimatch::bias::verdict [::chimatch::bias::spread $table] [dict get $options pending] $view] judged found
+        set misses [lmap row $judged {if {[lindex $row 3] eq "held"} continue; format "%s %s %+.1f %% (%s)" {*}[lrange $row 0 1] [expr {[lindex $row 2] * 100}] [lindex $row 3]}]
+        lappend lines "" "$view: gm1, gm2 and gm3 + gm4 within 5 % of tt_27 at [expr {[llength $judged] - [llength $misses]}] of [llength $judged] points"
+        lappend lines {*}$misses
+        lappend errors {*}$found
+    }
+    foreach error $errors {
+        lappend lines "error: $error"
+    }
+    set text [join $lines \n]
+    set path [file join $root build bias report_[expr {[dict get $options netlist] eq {} ? "tool" : [::chimatch::check::view [dict get $options netlist]]}].txt]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    puts $text
+    if {[info exists failed]} {
+        ::chimatch::fail "bias: a gate line's filter corner lies above 10 MHz"
+    }
+    if {[llength $errors]} {
+        ::chimatch::fail "bias: [llength $errors] spread figure(s) disagree with signoff/pending"
     }
     return 0
 }

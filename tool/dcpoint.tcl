@@ -62,6 +62,41 @@ proc ::chimatch::dcpoint::bisect {function low high what} {
     return [expr {0.5 * ($low + $high)}]
 }
 
+# root of a smooth monotonic function by regula falsi with the Illinois
+# halving, for the outer searches whose every step solves a whole branch; it
+# stops once the bracket is narrower than tolerance and fails after count steps
+proc ::chimatch::dcpoint::falsi {function low high what tolerance {count 60}} {
+    set at_low [{*}$function $low]
+    set at_high [{*}$function $high]
+    if {$at_low == 0} {return $low}
+    if {$at_high == 0} {return $high}
+    if {($at_low > 0) == ($at_high > 0)} {
+        ::chimatch::fail [format "dcpoint: no solution for %s is bracketed between %.4g and %.4g (%.4g and %.4g)" \
+            $what $low $high $at_low $at_high]
+    }
+    set side 0
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {($low * $at_high - $high * $at_low) / ($at_high - $at_low)}]
+        set at_x [{*}$function $x]
+        if {$at_x == 0} {return $x}
+        if {($at_x > 0) == ($at_low > 0)} {
+            set low $x
+            set at_low $at_x
+            if {$side == -1} {set at_high [expr {$at_high / 2.0}]}
+            set side -1
+        } else {
+            set high $x
+            set at_high $at_x
+            if {$side == 1} {set at_low [expr {$at_low / 2.0}]}
+            set side 1
+        }
+        if {abs($high - $low) < $tolerance} {
+            return [expr {0.5 * ($low + $high)}]
+        }
+    }
+    ::chimatch::fail [format "dcpoint: %s is not found within %.3g after %d steps" $what $tolerance $count]
+}
+
 proc ::chimatch::dcpoint::top_vsb {table flavour} {
     set bylength [dict get $table $flavour]
     set byvsb [dict get $bylength [lindex [dict keys $bylength] 0]]

@@ -2,7 +2,9 @@ namespace eval ::chimatch::predict {
     variable columns {id gm gmb gds cgg cgs cgd cdb csb}
     # kept in each record for the small-signal and distortion terms, not written
     variable extra {cgso cgdo d2id d3id}
-    variable transistors {MREFN MREFP M1 M12 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 MDEC}
+    variable transistors {M1 M12 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11}
+    # devices that carry no current at the operating point
+    variable off {MDEC MSG MSD MSU}
     variable nets {vbn vbp g2 in s12 d2 d3 out}
     # resistors that carry no DC current: the gate lines, the self-bias of M3
     # and the damping resistor of the decoupling device
@@ -76,35 +78,42 @@ proc ::chimatch::predict::output_node {table m5 m6 vdd vd2 vd3 vout} {
     expr {$i6 - $i5}
 }
 
-# terminal voltages of each transistor as {vsb vds vgs}, magnitudes for the pfet
-proc ::chimatch::predict::solve {table resistors sizes vdd} {
-    variable transistors
-    foreach name $transistors {
-        if {$name ne "MDEC"} {
-            set device($name) [device $table $sizes $name]
-        }
+# M1 sets g2 from vbn, and M12 sinks what M2 passes at V(in)
+proc ::chimatch::predict::input_side {table resistors sizes vdd vbn} {
+    foreach name {M1 M2 M12} {
+        set device($name) [device $table $sizes $name]
     }
-    foreach name {RREFN RREFP R1 R3 R12 R5 R6} {
+    foreach name {R1 R3 R12} {
         set r($name) [resistor $resistors $sizes $name]
     }
     set space [namespace current]
-
-    # bias references
-    set vbn [::chimatch::dcpoint::bisect [list ${space}::loaded_drain $table $device(MREFN) $vdd $r(RREFN) diode] \
-        0.0 $vdd "V(vbn) of MREFN"]
-    set vsgp [::chimatch::dcpoint::bisect [list ${space}::loaded_drain $table $device(MREFP) $vdd $r(RREFP) diode] \
-        0.0 $vdd "VSG of MREFP"]
-    set vbp [expr {$vdd - $vsgp}]
-
-    # boost device and input node
     set vg2 [::chimatch::dcpoint::bisect [list ${space}::loaded_drain $table $device(M1) $vdd $r(R1) $vbn] \
         0.0 $vdd "V(g2) of M1"]
     set top [expr {min($vg2, [::chimatch::dcpoint::top_vsb $table [lindex $device(M2) 0]])}]
     set vin [::chimatch::dcpoint::bisect \
         [list ${space}::input_node $table $device(M2) $device(M12) $vdd $r(R3) $r(R12) $vbn $vg2] 0.0 $top "V(in)"]
     set i12 [sink_current $table $device(M12) $r(R12) $vbn $vin]
-    set vs12 [expr {$i12 * $r(R12)}]
     set vd2 [expr {$vdd - [cg_current $table $device(M2) $vdd $r(R3) $vg2 $vin] * $r(R3)}]
+    return [dict create vg2 $vg2 vin $vin i12 $i12 vs12 [expr {$i12 * $r(R12)}] vd2 $vd2]
+}
+
+# terminal voltages of each transistor as {vsb vds vgs}, magnitudes for the pfet
+proc ::chimatch::predict::solve {table resistors sizes vdd} {
+    variable transistors
+    foreach name $transistors {
+        set device($name) [device $table $sizes $name]
+    }
+    foreach name {R1 R3 R12 R5 R6} {
+        set r($name) [resistor $resistors $sizes $name]
+    }
+    set space [namespace current]
+
+    set cell [::chimatch::bias::solve $table $resistors $sizes $vdd]
+    set vbn [dict get $cell vbn]
+    set vbp [dict get $cell vbp]
+    set vsgp [expr {$vdd - $vbp}]
+    set input [input_side $table $resistors $sizes $vdd $vbn]
+    dict with input {}
 
     # d3 with the active inductor's port, then the output node
     set d3 [::chimatch::dcpoint::solve $table $sizes vdd $vdd vbp $vbp r5 $r(R5) r6 $r(R6) \
@@ -119,9 +128,7 @@ proc ::chimatch::predict::solve {table resistors sizes vdd} {
     set vz [dict get $d3 vz]
     set vs9 [dict get $d3 vs9]
     set vsg7 [expr {$vdd - $vx}]
-    set bias [dict create \
-        MREFN [list 0.0 $vbn $vbn] \
-        MREFP [list 0.0 $vsgp $vsgp] \
+    set bias [dict merge [dict get $cell bias] [dict create \
         M1 [list 0.0 $vg2 $vbn] \
         M12 [list $vs12 [expr {$vin - $vs12}] [expr {$vbn - $vs12}]] \
         M2 [list $vin [expr {$vd2 - $vin}] [expr {$vg2 - $vin}]] \
@@ -133,9 +140,10 @@ proc ::chimatch::predict::solve {table resistors sizes vdd} {
         M8 [list 0.0 $vx $vd3] \
         M9 [list $vs9 [expr {$vd3 - $vs9}] [expr {$vy - $vs9}]] \
         M10 [list 0.0 [expr {$vdd - $vy}] $vsg7] \
-        M11 [list 0.0 $vz $vz]]
+        M11 [list 0.0 $vz $vz]]]
     set nets [dict create vbn $vbn vbp $vbp g2 $vg2 in $vin s12 $vs12 d2 $vd2 d3 $vd3 out $vout]
-    return [dict create bias $bias nets $nets devices [array get device] resistors [array get r]]
+    return [dict create bias $bias nets $nets devices [dict merge [dict get $cell devices] [array get device]] \
+        resistors [dict merge [dict get $cell resistors] [array get r]] cell $cell]
 }
 
 # every transistor's operating point from the tables, the nets and the supply current
@@ -143,6 +151,7 @@ proc ::chimatch::predict::block {corner args} {
     variable columns
     variable extra
     variable idle
+    variable off
     set options [dict merge [dict create tables [::chimatch::tables::folder] sizes {}] $args]
     set vdd [dict get [::chimatch::sim::corner $corner] vdd]
     set table [::chimatch::lookup::load $corner [dict get $options tables]]
@@ -171,19 +180,24 @@ proc ::chimatch::predict::block {corner args} {
         dict set record taylor [taylor $table [dict get $solution devices $name] $vsb $vds $vgs]
         dict set records $name $record
     }
-    # the decoupling device has no drain-source voltage and carries no current
-    set record [dict create model [dict get $sizes MDEC.model] length [dict get $sizes MDEC.l] fingers nan \
-        vgs $vdd vds 0.0 vsb 0.0]
-    foreach column [concat $columns $extra] {
-        dict set record $column [if {$column in {id gm gmb gds d2id d3id}} {string cat 0.0} else {string cat nan}]
+    # the decoupling device has no drain-source voltage, and the start-up devices
+    # are off once the loop runs; none of them is in the tables
+    set terminals [dict merge [dict create MDEC [list 0.0 0.0 $vdd]] [dict get $solution cell startup]]
+    foreach name $off {
+        lassign [dict get $terminals $name] vsb vds vgs
+        set record [dict create model [dict get $sizes $name.model] length [dict get $sizes $name.l] fingers nan \
+            vgs $vgs vds $vds vsb $vsb]
+        foreach column [concat $columns $extra] {
+            dict set record $column [if {$column in {id gm gmb gds d2id d3id}} {string cat 0.0} else {string cat nan}]
+        }
+        dict set record taylor [dict create uu 0.0 uw 0.0 ww 0.0 uuu 0.0 uuw 0.0 uww 0.0 www 0.0]
+        dict set records $name $record
     }
-    dict set record taylor [dict create uu 0.0 uw 0.0 ww 0.0 uuu 0.0 uuw 0.0 uww 0.0 www 0.0]
-    dict set records MDEC $record
 
     set nets [dict get $solution nets]
     set r [dict get $solution resistors]
-    set idd [expr {($vdd - [dict get $nets vbn]) / [dict get $r RREFN]}]
-    foreach name {MREFP M1 M2 M4 M6 M7 M10} {
+    set idd [dict get $solution cell idd]
+    foreach name {M1 M2 M4 M6 M7 M10} {
         set idd [expr {$idd + [dict get $records $name id]}]
     }
     foreach name $idle {
@@ -204,7 +218,8 @@ proc ::chimatch::predict::block {corner args} {
             cap_mim_m3_1 [dict get $sizes $name.w] [dict get $sizes $name.l]]}]
     }
     return [dict create corner $corner vdd $vdd temperature [dict get [::chimatch::sim::corner $corner] temp] \
-        transistors $records nets $nets idd $idd resistors $r capacitors $capacitors]
+        transistors $records nets $nets idd $idd resistors $r capacitors $capacitors \
+        bias [dict remove [dict get $solution cell] bias devices resistors startup]]
 }
 
 # drain current derivatives of a whole device in its gate (u) and drain (w)

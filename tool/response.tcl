@@ -110,7 +110,7 @@ proc ::chimatch::response::solve {matrix vector what} {
 proc ::chimatch::response::values {prediction} {
     set values [dict create]
     dict for {name record} [dict get $prediction transistors] {
-        if {$name eq "MDEC"} continue
+        if {$name in $::chimatch::predict::off} continue
         set label [string tolower [string range $name 1 end]]
         foreach field {gm gmb gds cdb csb} {
             dict set values $field$label [dict get $record $field]

@@ -199,7 +199,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -620 0 0 {name=p37 lab=d3}
 C {devices/lab_pin.sym} 1550 -620 0 1 {name=p38 lab=vss}
 C {devices/lab_pin.sym} 1500 -570 0 1 {name=p39 lab=vss}
-C {bias_simple.sym} 300 -400 0 0 {name=Xbias}
+C {bias_cgm.sym} 300 -400 0 0 {name=Xbias}
 C {devices/lab_pin.sym} 380 -420 0 1 {name=p40 lab=vbn}
 C {devices/lab_pin.sym} 380 -380 0 1 {name=p41 lab=vbp}
 C {devices/lab_pin.sym} 300 -480 0 1 {name=p42 lab=vdd}

@@ -1,6 +1,6 @@
 # chimatch
 
-chimatch sizes `chimatch_lna`, an inductorless, noise-cancelling wideband LNA for SKY130 at 1.8 V, and proves its sizes in ngspice and in a Magic layout. The input is a gm-boosted common-gate stage (M1, M2, R1) that sets the 50 ohm match. A current-reuse common-source pair (M3, M4) senses the same input, and its gain cancels the channel noise of M2 at the output. An active inductor (M7 to M11, R5, R6, Cx) shunt-peaks the common-source output node, and an output stage (M5, M6) sums both paths and matches the output through 1/gm6. The circuit follows "A CMOS 3.5 GHz Bandwidth Low Noise Amplifier Using Active Inductor" (sections 2.1 to 2.5). The bias is inside the block, which starts by itself.
+chimatch sizes `chimatch_lna`, an inductorless, noise-cancelling wideband LNA for SKY130 at 1.8 V, and proves its sizes in ngspice and in a Magic layout. The input is a gm-boosted common-gate stage (M1, M2, R1) that sets the 50 ohm match. A current-reuse common-source pair (M3, M4) senses the same input, and its gain cancels the channel noise of M2 at the output. An active inductor (M7 to M11, R5, R6, Cx) shunt-peaks the common-source output node, and an output stage (M5, M6) sums both paths and matches the output through 1/gm6. The circuit follows "A CMOS 3.5 GHz Bandwidth Low Noise Amplifier Using Active Inductor" (sections 2.1 to 2.5). The bias is a constant-gm cell inside the block, with its own start-up circuit.
 
 ## Pins
 
@@ -38,7 +38,7 @@ On a fresh machine, from the project root:
     bash .ci/run      # installs what is missing, tests, builds, signs off, prints signoff/pending
     make test         # the tests alone; the last line reads "N passed, N failed"
 
-`make` builds the device tables, the schematic netlist, the layout and the extracted netlist into build/. `make tables` writes the device, noise, resistor and capacitor tables of every corner into build/tables/, and `make op` writes the operating point at tt and 27 C into build/op/. `make predict` prints the DC point that the tool predicts at tt and 27 C, with Zin, S11, S21, NF and IIP3 that follow from it, and writes them into build/predict/. `make check` holds that prediction against the operating point and against the sp, noise and two-tone benches. It checks the schematic at tt_27, ss_80 and ff_m20 and the extracted block at tt_27 in full, and the extracted block at ss_80 and ff_m20 at DC only. It fails when a figure misses its tolerance without a `predict:` row in signoff/pending, or when a listed figure holds. `make signoff` runs `signoff run signoff/lna.toml`.
+`make` builds the device tables, the schematic netlist, the layout and the extracted netlist into build/. `make tables` writes the device, noise, resistor and capacitor tables of every corner into build/tables/, and `make op` writes the operating point at tt and 27 C into build/op/. `make predict` prints the DC point that the tool predicts at tt and 27 C, with Zin, S11, S21, NF and IIP3 that follow from it, and writes them into build/predict/. `make bias` sizes the constant-gm bias cell for the branch currents kept in design/sizes.tcl and prints its currents and gm at every corner (`tclsh bin/chimatch bias --write` puts the chosen lengths into design/sizes.tcl). `make check` holds the prediction against the operating point and against the sp, noise and two-tone benches. It checks the schematic at tt_27, ss_80 and ff_m20 and the extracted block at tt_27 in full, and the extracted block at the other six corners at DC only, and then holds the bias cell's spread of gm over the corners on the extracted block. It fails when a figure misses its tolerance without a `predict:` row in signoff/pending, or when a listed figure holds. `make signoff` runs `signoff run signoff/lna.toml`.
 
 Every ngspice run of the tool, the tests and `signoff` starts with `set enable_noisy_r` (the `[spice] init` lines of signoff/lna.toml), without which ngspice leaves the body of res_xhigh_po noiseless.
 
