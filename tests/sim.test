@@ -61,6 +61,30 @@ test sim-deck-2 {a bench without a title line fails} -body {
     chimatch::sim::deck [file join $cases bench_no_title.sp] [file join $cases tiny_netlist.spice] $corner
 } -returnCodes error -match glob -result {*has no title line}
 
+test sim-deck-3 {on a flat netlist an inner net takes the extraction's name} -body {
+    set corner [chimatch::sim::corner tt_27 signoff/lna.limits.toml]
+    set text [chimatch::sim::deck [file join $cases bench_inner_net.sp] [file join $cases tiny_netlist.spice] $corner]
+    lsearch -inline -glob [split $text \n] "let inner*"
+} -result {let inner = v(xdut.xbias_ns) + v(xdut.g1)}
+
+test sim-deck-3b {on a flat netlist a device path is left alone} -body {
+    set corner [chimatch::sim::corner tt_27 signoff/lna.limits.toml]
+    set text [chimatch::sim::deck [file join $cases bench_inner_net.sp] [file join $cases tiny_netlist.spice] $corner]
+    lsearch -inline -glob [split $text \n] "let device*"
+} -result {let device = @m.xdut.x12.msky130_fd_pr__nfet_01v8[id]}
+
+test sim-deck-4 {on a hierarchical netlist an inner net keeps its path} -body {
+    set corner [chimatch::sim::corner tt_27 signoff/lna.limits.toml]
+    set text [chimatch::sim::deck [file join $cases bench_inner_net.sp] [file join $cases check_repeated.spice] $corner]
+    lsearch -inline -glob [split $text \n] "let inner*"
+} -result {let inner = v(xdut.xbias.ns) + v(xdut.g1)}
+
+test sim-deck-5 {a netlist without a subcircuit, such as the kit noise bench's, keeps every path} -body {
+    set corner [chimatch::sim::corner tt_27 signoff/lna.limits.toml]
+    set text [chimatch::sim::deck [file join $cases bench_inner_net.sp] [file join $cases empty_netlist.spice] $corner]
+    lsearch -inline -glob [split $text \n] "let inner*"
+} -result {let inner = v(xdut.xbias.ns) + v(xdut.g1)}
+
 # runs
 test sim-run-1 {a tiny run gives its figure} -body {
     set folder [scratch simrun1]

@@ -98,10 +98,26 @@ proc ::chimatch::sim::deck {benchfile netlist corner} {
         ".temp [dict get $corner temp]" \
         ".param vdd=$vdd" \
         ".include [file normalize $netlist]"]
+    set flat [flat $netlist]
     foreach line [lrange $body 1 end] {
-        lappend text [string map [list "{vdd}" $vdd] $line]
+        set line [string map [list "{vdd}" $vdd] $line]
+        # an extracted block is flat and names an inner net xbias_ns, as signoff
+        # maps xdut.xbias.ns, so the same bench runs on both views; a device
+        # path such as @m.xdut.x12.m... is left alone
+        if {$flat} {
+            while {[regsub {(^|[^.\w@])(xdut\.[A-Za-z0-9_]+)\.} $line {\1\2_} line]} {}
+        }
+        lappend text $line
     }
     return [join $text \n]
+}
+
+# a netlist that defines a single subcircuit, such as Magic's extraction
+proc ::chimatch::sim::flat {netlist} {
+    set handle [open $netlist]
+    set count [regexp -all -nocase -line {^\s*\.subckt\s} [read $handle]]
+    close $handle
+    return [expr {$count == 1}]
 }
 
 # one batch run in its own folder; figures are the "name = number" lines
