@@ -755,6 +755,8 @@ Start-up
 
 benches/startup.sp is the sign-off bench of the row ``startup``. It takes the intended values from an .op of the same deck, the voltage across the core resistor V(ns) and the supply current, and requires V(ns) above 50 mV there, so that an .op in the zero-current state (well under 1 mV) cannot serve as the reference. It then runs four transients: a supply ramp from 0 in 1 us, a ramp in 10 ms, a dropout from full supply (0 V within 50 ns, held 1 us, restored within 50 ns), and a release from the zero-current state, in which switches hold nr at vss and pr at vdd for the first microsecond at full supply. Each run passes only if every sample of its closing window (the last 20 us, the last 1 ms of the slow ramp, and 180 to 200 us after the release) lies within 10 % of the .op value in V(ns) and in the supply current, so a bias that stays off, settles at a wrong current or oscillates fails. ``started`` is 1 only if all of them pass. The windows open late because the 100 nF DC blocks at in and out take some 50 us to settle the supply current after a ramp, and longer after the release, where in and out start from the levels of a block without bias.
 
+Once the loop runs, the start-up circuit draws almost nothing. In the .op of the extracted block (the runs of ``make check`` for this chapter at all seven corners) the inverter MSG and MSD carries at most 0.73 nA (ff_m20) and MSU at most 2.2 pA (sf_80), against a reference current of 24 to 45 uA, so both stay far below 1 % of it.
+
 The bench reads only V(ns) and the supply current, because the extracted netlist renumbers devices. ``signoff sim signoff/lna.toml startup --corner ff_m20`` gave started = 1 on the extracted block, and the sign-off run of the commit that adds this chapter gives 1 at all seven corners.
 
 The planted fault tests/faults/startup_removed.patch removes the start-up circuit (MSG, MSD and MSU) from the schematic and the layout. On the schematic at ff_m20 the core then stays off after the 1 us ramp and after the release (``tclsh tests/startup.test``), but it settles after the 10 ms ramp, because leakage starts the core during the ramp, so the case that requires the slow ramp to fail is kept as a listed miss. On the extracted block the 1 us ramp starts the core without the start-up circuit at every corner, and only the release from the zero-current state tells the two apart.
