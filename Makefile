@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 LAYOUT_SOURCES := $(wildcard layout/*.tcl)
 
-.PHONY: all tables netlist layout extract op predict bias check bench-time test signoff clean
+.PHONY: all tables netlist layout extract op predict bias check crosscheck bench-time test signoff clean
 
 all: tables netlist layout extract
 
@@ -60,6 +60,10 @@ check: build/tables/done build/netlist/chimatch_lna.spice $(EXTRACTED)
 	    tclsh bin/chimatch check --corner $$corner --netlist $(EXTRACTED) --dc-only || exit 1; \
 	done
 	tclsh bin/chimatch bias --netlist $(EXTRACTED)
+
+# S21 of the sp bench's .sp and .ac analyses at every corner of the last sign-off run
+crosscheck:
+	tclsh bin/chimatch crosscheck
 
 bench-time: build/extracted/chimatch_lna.spice
 	tclsh bin/chimatch sim benches/twotone.sp --netlist build/extracted/chimatch_lna.spice --corner tt_27

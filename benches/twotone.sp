@@ -1,4 +1,5 @@
 * chimatch_lna two-tone, tones at 1.0 and 1.01 GHz (draft for the run-time budget)
+.include package.sp
 .param pdbm=-40
 .param vpk={sqrt(8*50*1e-3*10**(pdbm/10))}
 
@@ -6,22 +7,8 @@ vsupply vdd_board 0 {vdd}
 vtone1 src 0 dc 0 sin(0 {vpk} 1.0g)
 vtone2 src2 src dc 0 sin(0 {vpk} 1.01g)
 rsource src2 in_board 50
-cblock_in in_board in_wire 100n
-cblock_out out_wire out_board 100n
 rload out_board 0 50
-
-* package: 1 nH and 0.1 ohm bond wire per pin, 150 fF pad, two wires on each supply
-lbond_in in_wire in_bond 1n
-rbond_in in_bond in 0.1
-cpad_in in 0 150f
-lbond_out out out_bond 1n
-rbond_out out_bond out_wire 0.1
-cpad_out out 0 150f
-lbond_vdd vdd_board vdd_bond 0.5n
-rbond_vdd vdd_bond vdd 0.05
-lbond_vss vss vss_bond 0.5n
-rbond_vss vss_bond 0 0.05
-
+xpackage in_board out_board vdd_board in out vdd vss package
 xdut in out vdd vss chimatch_lna
 
 .options reltol=1e-4

@@ -27,7 +27,7 @@ Review of the plan
      - high
      - supply current budgeted at the 80 C corners, weak-inversion reference device, optional res_high_po segment
      - dc bench at all seven corners (step 7), `make crossings` (step 12)
-     - open; the constant-gm cell of step 6 has the res_high_po segment, and the .op of the extracted block gives 5.184, 5.401 and 5.625 mA at ss_80, sf_80 and fs_80 (sizing manual, constant-gm bias cell), so the row waits for the dc bench only
+     - fixed for the present sizes; the constant-gm cell of step 6 has the res_high_po segment, and the dc bench gives 5.175, 5.398 and 5.621 mA at ss_80, sf_80 and fs_80 on the extracted block (bench manual), so the idd row passes; the crossings of step 12 are still to run
    * - 3
      - shorting Cx moves S21 at 1.2 GHz by 0.7 to 2 dB only, so spec:s21 still passes
      - high
@@ -202,7 +202,7 @@ The first cut was run at tt_27, ss_80 and ff_m20 on its schematic with the packa
      - high
      - K checked at ff_m20 with every change of the CS pair, and its cause found before the chosen point lands
      - K from the sp bench at all seven corners (step 7), stability study (step 8)
-     - open
+     - open; on the extracted block with the constant-gm cell the sp bench gives K of 1.358 or more at all seven corners (least at ff_m20, bench manual), and the schematic at ff_m20 still falls below 1, so the cause is not found yet
    * - 18
      - ngspice leaves the body of res_xhigh_po noiseless, so every NF leaves out the gate lines and the bias references
      - medium

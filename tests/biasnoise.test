@@ -113,6 +113,7 @@ if {[catch {
     regsub {(?m)^\.endc$} $text "set filetype=ascii\nwrite sources.raw\n.endc" text
     set deck [file join $folder noise_sources.sp]
     write_file $deck $text
+    file copy -force [file join $root benches package.sp] $folder
     set bench [chimatch::sim::run $deck $netlist tt_27 [file join $folder bench]]
     set plot [read_raw [file join $folder bench sources.raw]]
 } message]} {

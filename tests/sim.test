@@ -85,6 +85,17 @@ test sim-deck-5 {a netlist without a subcircuit, such as the kit noise bench's, 
     lsearch -inline -glob [split $text \n] "let inner*"
 } -result {let inner = v(xdut.xbias.ns) + v(xdut.g1)}
 
+test sim-deck-6 {an include beside the bench is read from there} -body {
+    set corner [chimatch::sim::corner tt_27 signoff/lna.limits.toml]
+    set text [chimatch::sim::deck [file join $cases include bench_include.sp] [file join $cases tiny_netlist.spice] $corner]
+    lsearch -inline -glob [split $text \n] ".include*part.sp"
+} -result ".include [file join $cases include part.sp]"
+
+test sim-deck-7 {an include that is not beside the bench fails} -body {
+    set corner [chimatch::sim::corner tt_27 signoff/lna.limits.toml]
+    chimatch::sim::deck [file join $cases include bench_missing_include.sp] [file join $cases tiny_netlist.spice] $corner
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*includes absent.sp, which is not beside it}
+
 # runs
 test sim-run-1 {a tiny run gives its figure} -body {
     set folder [scratch simrun1]

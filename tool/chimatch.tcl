@@ -87,6 +87,7 @@ source [file join [file dirname [info script]] predict.tcl]
 source [file join [file dirname [info script]] bias.tcl]
 source [file join [file dirname [info script]] response.tcl]
 source [file join [file dirname [info script]] check.tcl]
+source [file join [file dirname [info script]] crosscheck.tcl]
 source [file join [file dirname [info script]] cli.tcl]
 
 package provide chimatch 0.1

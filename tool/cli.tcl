@@ -16,6 +16,10 @@ commands:
                       the prediction against .op and the sp, noise and two-tone
                       benches, held against the tolerances and against the predict:
                       rows of signoff/pending; --dc-only leaves out the benches
+  crosscheck ?--report file?
+                      S21 of the sp bench's .sp analysis against its .ac analysis,
+                      within 0.1 dB at every corner, from the run logs beside the
+                      sign-off report (default build/signoff/lna/report.json)
   bias ?--write? ?--netlist file?
                       sizes the constant-gm cell for the branch currents in the
                       sizes file's targets (--write puts them into it), and prints
@@ -54,6 +58,9 @@ proc ::chimatch::main {arguments} {
             }
             check {
                 return [cli::check {*}$rest]
+            }
+            crosscheck {
+                return [cli::crosscheck {*}$rest]
             }
             size {
                 fail "$command is not built yet"
@@ -246,6 +253,17 @@ proc ::chimatch::cli::check {args} {
     set errors [llength [dict get $result errors]]
     if {$errors} {
         ::chimatch::fail "check: $errors figure(s) disagree with signoff/pending"
+    }
+    return 0
+}
+
+proc ::chimatch::cli::crosscheck {args} {
+    set options [options $args [dict create report [::chimatch::crosscheck::default_report]]]
+    set result [::chimatch::crosscheck::run [dict get $options report]]
+    puts [::chimatch::crosscheck::summary $result]
+    set misses [::chimatch::crosscheck::misses $result]
+    if {[llength $misses]} {
+        ::chimatch::fail "crosscheck: missed by [join $misses {; }]"
     }
     return 0
 }

@@ -99,8 +99,17 @@ proc ::chimatch::sim::deck {benchfile netlist corner} {
         ".param vdd=$vdd" \
         ".include [file normalize $netlist]"]
     set flat [flat $netlist]
+    set folder [file dirname [file normalize $benchfile]]
     foreach line [lrange $body 1 end] {
         set line [string map [list "{vdd}" $vdd] $line]
+        # an include beside the bench, such as the package, is read from there
+        if {[regexp -nocase {^\s*(\.inc\w*)\s+['"]?([^'"\s]+)['"]?\s*$} $line -> keyword name]
+                && [file pathtype $name] eq "relative"} {
+            if {![file readable [file join $folder $name]]} {
+                ::chimatch::fail "$benchfile includes $name, which is not beside it"
+            }
+            set line "$keyword [file join $folder $name]"
+        }
         # an extracted block is flat and names an inner net xbias_ns, as signoff
         # maps xdut.xbias.ns, so the same bench runs on both views; a device
         # path such as @m.xdut.x12.m... is left alone

@@ -1,0 +1,2 @@
+* a part that the bench beside it includes
+rpart in 0 1k
