@@ -173,7 +173,7 @@ if {$setup_error eq {} && [catch {
     puts [format "RFN %.1f kohm, MON 1/(gm + gds) %.2f kohm, C at vbn %.1f fF (CFN %.1f fF, M12's source follows at %.3f)" \
         [expr {[dict get $hand resistance] / 1e3}] [expr {[dict get $hand diode] / 1e3}] \
         [expr {[dict get $hand capacitance] * 1e15}] [expr {[value cfn] * 1e15}] [dict get $hand follower]]
-    puts [format "RFN's noise at vbn, %.1f GHz: %.4g nV/rtHz simulated, %.4g nV/rtHz by hand" \
+    puts [format "RFN's noise at vbn, %.1f GHz: %.4g nV/rtHz simulated, %.4g nV/rtHz from the formula" \
         [expr {[value frequency_vbn] / 1e9}] [expr {[value rfn_vbn] * 1e9}] [expr {[dict get $hand density] * 1e9}]]
     puts [format "bias_nf_delta_db %.4g dB from the bench, %.4g dB from %d named sources (greatest at %.2f GHz)\n" \
         [figure $bench bias_nf_delta_db] [dict get $sources delta] [llength [dict get $sources bias]] \

@@ -4,7 +4,7 @@ set fixtures [file join $cases crosscheck]
 set corners [dict keys [chimatch::sim::corners]]
 
 # an sp run log with the two S21 figures filled in
-proc sp_log {sp ac {fixture run.log}} {
+proc sp_log {sp ac {fixture run_log.txt}} {
     string map [list @sp@ $sp @ac@ $ac] [read_file [file join $::fixtures $fixture]]
 }
 
@@ -112,7 +112,7 @@ test crosscheck-log-1 {a missing run log fails} -body {
 } -returnCodes error -errorCode CHIMATCH -match glob -result {crosscheck: the run log */spec/sp/sf_80/run.log is missing}
 
 test crosscheck-log-2 {a log without the .ac figure fails} -body {
-    chimatch::crosscheck::run [signoff_folder no-figure [dict create fs_m20 [sp_log 15.4 15.4 run_no_ac.log]]]
+    chimatch::crosscheck::run [signoff_folder no-figure [dict create fs_m20 [sp_log 15.4 15.4 run_no_ac.txt]]]
 } -returnCodes error -errorCode CHIMATCH -match glob -result {crosscheck: */spec/sp/fs_m20/run.log prints no s21_ac_min_db}
 
 test crosscheck-log-3 {a garbled figure fails} -body {
@@ -124,7 +124,7 @@ test crosscheck-log-3 {a garbled figure fails} -body {
 } -result {{CHIMATCH {is not a finite number ('nan')}} {CHIMATCH {is not a finite number ('1.2.3')}} {CHIMATCH {is not a finite number ('15.5dB')}} {CHIMATCH {is not a finite number ('-inf')}} {CHIMATCH {is not a finite number ('')}}}
 
 test crosscheck-log-4 {a figure printed twice fails} -body {
-    chimatch::crosscheck::run [signoff_folder twice [dict create ss_80 [sp_log 15.5 15.5 run_twice.log]]]
+    chimatch::crosscheck::run [signoff_folder twice [dict create ss_80 [sp_log 15.5 15.5 run_twice.txt]]]
 } -returnCodes error -errorCode CHIMATCH -match glob -result {crosscheck: */spec/sp/ss_80/run.log prints s21_min_db 2 times}
 
 test crosscheck-log-5 {a run log newer than the report fails} -body {
