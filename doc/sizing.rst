@@ -338,7 +338,7 @@ The noise bench prints ``bias_nf_delta_db``, the greatest difference from 0.1 to
 
 The bias network reaches the signal path through four noise currents: R7's between g1 and vbn, R8's between g4 and vbp, and the cell's own at its outputs vbn and vbp, where RFN and RFP feed the filter capacitors from the diodes. The bench places a 1 Tohm probe resistor across each of these node pairs (vbn to vss, vbp to vdd for the cell). A probe's noise current takes exactly the path of the current beside it, so its output noise times R_probe G is that current's share, where G is the conductance found across the same nodes by a 1 A test current at 1 Hz. The test current runs in a small-signal analysis, because the operating point resolves a DC step of a few millivolts only to about 1 %. Since the gates draw no current, G is 1/R7 and 1/R8 for the lines and 1/(RFN + 1/gm) for the cell. The probes load the nodes by 1 pS, and their own noise is subtracted from the total before NF is formed.
 
-The cell is therefore counted as the thermal noise of its output conductance. This leaves out the excess noise of its transistors over that of a resistor of 1/gm, and the noise that its branch currents put on the supplies through the bond wires. At tt_27 the bias network's noise from the probes is 0.97 to 0.995 of the sum of its named per-source vectors over the band, on the schematic and on the extracted netlist, and the probe beside R7 matches R7's own vectors within 1e-6.
+The cell is therefore counted as the thermal noise of its output conductance. This leaves out the excess noise of its transistors over that of a resistor of 1/gm, and the noise that its branch currents put on the supplies through the bond wires. In one run of the noise deck at tt_27 whose per-source vectors were summed by device name on the schematic and by device number on the extracted netlist, a comparison that the project did not keep, the probes gave 0.97 to 0.995 of that sum over the band, and the probe beside R7 matched R7's own vectors within 1e-6. The comparison that is kept is tests/biasnoise.test, below.
 
 ``tclsh tests/biasnoise.test`` checks the figure and the filtered line on the schematic at tt_27. It runs the bench with its noise plot written out, sums the vectors of the bias cell's devices and of R7 and R8 by name, and holds the bench's figure within 5 % of the result. A case checks that those vectors, with the rest, add up to the output noise within 1e-6. The hand check is the noise that RFN alone puts on vbn at 0.1 GHz, from a .noise with vbn as its output, against v² = 4kT R_FN / |1 + jωC (R_FN + 1/(gm + gds))|². Here gm and gds belong to the diode MON, and C is CFN plus M12's gate capacitance, whose gate-source part is reduced by the share of the gate voltage that M12's source follows through R12. R_FN comes from a 1 Hz test current across RFN. The tolerance is 2 %, because M12's drain node and the resistors' own capacitance at vbn are left out (about 0.3 %). The run printed:
 

@@ -185,7 +185,19 @@ test bias-targets-3 {a garbled target fails} -body {
 
 test bias-targets-4 {a missing sizes file fails} -body {
     chimatch::bias::targets [file join [scratch bias_nosizes] sizes.tcl]
-} -returnCodes error -errorCode CHIMATCH -match glob -result {*sizes.tcl is missing}
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*sizes.tcl not found}
+
+test bias-targets-5 {a sizes file without the targets array fails} -body {
+    chimatch::bias::targets [sizes_copy no_targets {array set sizes {R1.l 12}}]
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*does not set the array targets}
+
+test bias-targets-6 {a sizes file that never ends is stopped} -body {
+    chimatch::bias::targets [sizes_copy endless {while 1 {set x 1}}]
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*stopped after * commands}
+
+test bias-targets-7 {a target that is not a number fails} -body {
+    chimatch::bias::targets [sizes_copy target_nan {array set targets {M2.id nan M4.id 1.5e-3}}]
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*targets(M2.id) is not a positive current (nan)}
 
 test bias-write-1 {each chosen length replaces its own line} -body {
     set path [sizes_copy write "array set sizes {\n    RP.model res_xhigh_po_0p35 RP.l 21\n    RREFH.l 10.9 R1.l 12\n}"]

@@ -284,21 +284,13 @@ proc ::chimatch::bias::targets {{path {}}} {
     if {$path eq {}} {
         set path [::chimatch::sizes::default_path]
     }
-    set child [interp create -safe]
-    set status [catch {
-        $child eval [::chimatch::read_text $path]
-        $child eval {array get targets}
-    } result]
-    interp delete $child
-    if {$status} {
-        ::chimatch::fail "$path: $result"
-    }
+    set result [::chimatch::sizes::read_array $path targets]
     foreach key {M2.id M4.id} {
         if {![dict exists $result $key]} {
             ::chimatch::fail "$path: the targets array has no $key"
         }
         set value [dict get $result $key]
-        if {![string is double -strict $value] || $value <= 0} {
+        if {![string is double -strict $value] || [catch {expr {$value > 0}} positive] || !$positive} {
             ::chimatch::fail "$path: targets($key) is not a positive current ($value)"
         }
     }

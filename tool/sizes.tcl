@@ -26,11 +26,9 @@ proc ::chimatch::sizes::default_path {} {
     return [file join $::chimatch::root design sizes.tcl]
 }
 
-proc ::chimatch::sizes::load {{path {}}} {
+# one array that the sizes file sets, such as sizes or targets
+proc ::chimatch::sizes::read_array {path name} {
     variable budget
-    if {$path eq {}} {
-        set path [default_path]
-    }
     if {![file isfile $path]} {
         ::chimatch::fail "sizes file $path not found"
     }
@@ -48,10 +46,10 @@ proc ::chimatch::sizes::load {{path {}}} {
     interp limit $child command -value $budget
     set status [catch {
         $child eval $script
-        if {![$child eval {array exists sizes}]} {
-            error "the file does not set the array sizes"
+        if {![$child eval [list array exists $name]]} {
+            error "the file does not set the array $name"
         }
-        $child eval {array get sizes}
+        $child eval [list array get $name]
     } result options]
     interp delete $child
     if {$status != 0} {
@@ -60,7 +58,14 @@ proc ::chimatch::sizes::load {{path {}}} {
         }
         ::chimatch::fail "$path: Tcl error: $result"
     }
+    return $result
+}
 
+proc ::chimatch::sizes::load {{path {}}} {
+    if {$path eq {}} {
+        set path [default_path]
+    }
+    set result [read_array $path sizes]
     set sizes [dict create]
     foreach {key value} [lsort -stride 2 -dictionary $result] {
         dict set sizes $key $value
