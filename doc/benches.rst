@@ -77,6 +77,53 @@ The S21 cross-check
 
 ``make crosscheck`` (``tclsh bin/chimatch crosscheck``) reads build/signoff/lna/report.json of the last sign-off run and, since the report keeps only the worst value of each row, the run log of the sp bench at each corner beside it. It holds s21_min_db from .sp against s21_ac_min_db from .ac within 0.1 dB at every corner, and fails on a miss, on a missing report, run log or figure, and on a number it cannot read. CI runs it after ``signoff run``. It also fails on a run log newer than the report, which belongs to a later run. Note that .sp and .ac solve the same linear circuit, so the two figures agree to about 1e-9 dB and the check guards the bench's wiring rather than the analysis. tests/flatness.test holds s21_flatness_db and s21_min_db of the sp bench against a second deck (tests/cases/flatness_ac.sp) that writes the package out element by element and runs its own .ac, within 0.05 dB, at tt_27 on the schematic. Its run gave 1.0539 dB of flatness and a least S21 of 15.3605 dB (at 0.1 GHz) from both.
 
+Two-tone at two levels
+----------------------
+
+The draft two-tone bench (benches/twotone.sp) drives tones at 1.0 and 1.01 GHz behind the package, lets the block settle for 30 ns with a 2 ps maximum step, and sums the output at the tone and at the lower IM3 frequency (0.99 GHz) over the next 100 ns. A copy of it that is not committed (build/tonestudy/twotone_levels.sp) runs that transient at -45 dBm per tone and then at -40 dBm (``alterparam`` and ``reset``) in one ngspice session. The figures below come from that deck, run through ``chimatch::sim::run``, the procedure behind ``chimatch sim``, in a run folder of its own, and so with the ``[spice] init`` lines of signoff/lna.toml including ``set ngbehavior=hsa``. The IIP3 at a level is that level plus half the difference of the fundamental and IM3 powers into the 50 ohm load. The two-level IIP3 fits a line of slope 1 to both fundamental points and a line of slope 3 to both IM3 points by least squares and takes the input level where they cross, which is the mean of the two levels' IIP3. The slopes are the changes of output power per dB of input between the two levels, and the last column gives the input level where lines at these fitted slopes cross. The run time covers both levels on one thread, while other simulations loaded all eight cores of the machine. Note that 30 ns is short for the lower level. A 330 ns copy at -45 dBm (build/tonestudy/twotone_m45_settle.sp) gave IM3 powers over the windows from 130 and 230 ns that lie up to 0.19 dB above the first window on the schematic and within 0.05 dB on the extracted block at tt_27, which moves the IIP3 at -45 dBm by up to 0.10 dB. The same copy at -40 dBm on the schematic moved the IM3 power by at most 0.05 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - view
+     - corner
+     - IIP3 at -45 dBm (dBm)
+     - IIP3 at -40 dBm (dBm)
+     - two-level IIP3 (dBm)
+     - fundamental slope
+     - IM3 slope
+     - run time (s)
+     - crossing at the fitted slopes (dBm)
+   * - schematic
+     - tt_27
+     - -13.32
+     - -13.49
+     - -13.40
+     - 0.994
+     - 3.061
+     - 184
+     - -14.34
+   * - extracted
+     - tt_27
+     - -16.79
+     - -16.79
+     - -16.79
+     - 0.986
+     - 2.983
+     - 487
+     - -16.75
+   * - extracted
+     - ff_m20
+     - -15.86
+     - -15.89
+     - -15.88
+     - 0.988
+     - 2.999
+     - 469
+     - -16.02
+
+The earlier two-level figures of the schematic at tt_27 (IIP3 of -12.33 dBm at -40 dBm, -13.50 dBm from the fitted lines, slopes of 0.996 and 3.08) were taken without ``ngbehavior=hsa`` and do not compare with this table. From its rounded slopes, the -13.50 dBm agrees with the crossing at the fitted slopes (-13.45 dBm) rather than with lines of slope 1 and 3 (-12.23 dBm).
+
 Results
 -------
 

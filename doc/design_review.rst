@@ -3,6 +3,8 @@ Design review findings
 
 The plan was read against the specification before design work, and the signal path was then simulated at tt_27. The tables below keep each finding, its fix and what covers it. A finding whose covering case is not built yet names the step that adds it, and its state says so. Step numbers are those of the order of work in the architecture: the prediction is step 5, the bias 6, the benches 7, the design attempts 8, the sizing loop 9, the corners, Monte Carlo and cancellation faults 10, the final layout and hand-over 11, and the crossings and datasheet 12.
 
+Until the repair of finding 22 the project's runs did not set ``set ngbehavior=hsa``, so every figure taken from a run of the schematic netlist before it carries the wrong model bin for each device with more than one finger. Such figures are marked as taken before the repair where they cannot be re-run, and the others are replaced by the runs named beside them. Figures of the extracted block, of the sign-off and of the tool's prediction are unaffected.
+
 Review of the plan
 ------------------
 
@@ -39,7 +41,7 @@ Review of the plan
      - medium
      - residual term in the noise factor, CS/CG ratio held within 15 % and 15 degrees
      - the residual term of ``chimatch::noisefactor`` and tests/cancellation.test, which prints the CS/CG ratio in magnitude and phase at 0.2, 0.6 and 1.2 GHz (step 3); noise bench at ss_80 (step 7)
-     - open, the residual is carried and the first cut misses the 15 % bound
+     - open, the residual is carried, and the first cut missed the 15 % bound on its schematic before the repair (not re-run)
    * - 5
      - halving M3 and M4 moves NF by a few tenths of a dB only
      - medium
@@ -51,7 +53,7 @@ Review of the plan
      - medium
      - DC solution of d3 includes the active inductor port, .op prints I3, I4, I9 and I5
      - tests/dcpoint.test (the d3 solution with the port against .op at tt_27 and ss_80, step 4); `chimatch check` against .op at tt_27, ss_80 and ff_m20 (step 5), dc bench (step 7)
-     - fixed, M3, M4, M9 and M5 hold within 0.3 % of the extracted block's .op at all three corners; on the schematic M9 misses at ff_m20 (listed)
+     - fixed. ``make check`` holds every current and gm of the extracted block's .op within 1.2 % at all seven corners (sizing manual, Currents and gm over the corners), and on the schematic ``chimatch check --corner C`` holds every DC figure at tt_27, ss_80 and ff_m20 (M9.id +2.4 % at ff_m20). The schematic's M9 miss at ff_m20 was taken before the repair and is no longer listed
    * - 7
      - device tables without VSB mispredict gm2 by 15 to 19 %
      - medium
@@ -75,7 +77,7 @@ Review of the plan
      - low
      - S21 budgeted as 0.8 R3/Rs
      - prediction against mid-band S21 (step 5): ``chimatch check`` holds S21 at 0.6 GHz within 2 dB on the schematic at three corners and on the extracted block at tt_27
-     - fixed, the prediction carries gmb6, and at tt_27 it gives 15.62 dB against 15.57 dB in the sp bench
+     - fixed, the prediction carries gmb6, and at tt_27 it gives 15.63 dB against 15.87 dB in the sp bench on the schematic (``chimatch check --corner tt_27``)
 
 Simulations after the review
 ----------------------------
@@ -95,7 +97,7 @@ Simulations after the review
      - high
      - IIP3 predicted as the phased sum of both paths' products, levers gm1 R1 and the overdrives
      - IIP3 procedure case (step 3), prediction against the two-tone bench (steps 5 and 7), tests/pathtone.test
-     - fixed, the prediction sums every device's products with those that in, d2 and d3 carry, and at tt_27 it gives -12.76 dBm against -12.77 dBm in the two-tone bench; the CG path and the input node lie about 20 dB below the CS path and the active inductor
+     - fixed, the prediction sums every device's products with those that in, d2 and d3 carry, and on the schematic it gives -12.73 against -13.49 dBm in the two-tone bench at tt_27, -11.79 against -12.53 dBm at ss_80 and -12.74 against -13.77 dBm at ff_m20 (``chimatch check --corner C``); the CG path and the input node lie about 20 dB below the CS path and the active inductor
    * - 12
      - NF, IIP3 and supply current bind together at tt
      - high
@@ -173,7 +175,7 @@ Second review of the plan
 Measurements of the first cut
 -----------------------------
 
-The first cut was run at tt_27, ss_80 and ff_m20 on its schematic with the package, and single changes were made from it.
+The first cut was run at tt_27, ss_80 and ff_m20 on its schematic with the package, and single changes were made from it. Those runs were made before the repair of finding 22, and the first cut is no longer in the tree, so their figures stand as taken.
 
 .. list-table::
    :header-rows: 1
@@ -186,44 +188,82 @@ The first cut was run at tt_27, ss_80 and ff_m20 on its schematic with the packa
      - covered by
      - state
    * - 15
-     - IIP3 is -12.8 dBm at tt_27 (-16.8 extracted), and the CS and CG paths put their third-order products at out in phase, so no change of boost, gain or output current moves it by 1 dB
+     - IIP3 was -12.8 dBm at tt_27 on the first cut's schematic before the repair (-16.8 extracted), and the CS and CG paths put their third-order products at out in phase, so no change of boost, gain or output current moves it by 1 dB
      - high
      - IIP3 predicted path by path with its phase; the linearity work is a design step with recorded attempts
      - the per-path prediction (step 5) in tests/pathtone.test, two-tone sign-off bench (step 7), attempts (step 8)
-     - open, the prediction holds each path's IM3 within 2 dB and 30 degrees and puts the largest products in M5 and the active inductor, through second-order tones at d3 (sizing manual, linearity budget)
+     - open, the prediction holds each path's IM3 within 2 dB and 30 degrees and puts the largest products in M5 and the active inductor, through second-order tones at d3 (sizing manual, Linearity budget). pathtone-4.cs.im3, which missed before the repair, now holds, and the present two-tone figures are under findings 11 and 20
    * - 16
-     - the active inductor carries 0.26 of the output noise at tt_27, as much as the CS pair, and a held resistor in its place gave 4.5 dB at 4.0 mA against 5.3 dB
+     - the active inductor carries 0.26 of the output noise at tt_27, as much as the CS pair, and a held resistor in its place gave 4.5 dB at 4.0 mA against 5.3 dB (first cut's schematic, before the repair)
      - high
      - the active inductor designed for noise and swing with the least port transconductance that the peaking allows; a resistor to a held node at the d3 level may share the load
      - the active inductor's terms in the noise factor (step 5), attempts (step 8)
-     - open, the noise factor carries the active inductor source by source (0.76 of the source's noise at 0.6 GHz on the schematic at tt_27, 0.41 from M8 alone), and the design attempts are step 8
+     - open, the noise factor carries the active inductor source by source (``chimatch predict --corner tt_27`` gives 0.76 of the source's noise at 0.6 GHz, 0.41 from M8 alone, from the single-finger tables, which the repair does not touch), and the design attempts are step 8
    * - 17
-     - Rollett K falls to 0.80 near 5.7 GHz at ff_m20, lower with more pair current or a wider M4
+     - Rollett K fell to 0.80 near 5.7 GHz at ff_m20 on the first cut's schematic, lower with more pair current or a wider M4 (taken before the repair)
      - high
      - K checked at ff_m20 with every change of the CS pair, and its cause found before the chosen point lands
      - K from the sp bench at all seven corners (step 7), stability study (step 8)
-     - open; on the extracted block with the constant-gm cell the sp bench gives K of 1.358 or more at all seven corners (least at ff_m20, bench manual), and the schematic at ff_m20 still falls below 1, so the cause is not found yet
+     - open. With the present lines ``chimatch check --corner ff_m20`` gives a least K of 1.029 at 6 GHz on the schematic, where the check gave 0.797 at 5.53 GHz before the repair, so the schematic's fall below 1 was taken with the wrong bin and is not seen with hsa. The least K lies at the top of the 0.05 to 6 GHz sweep with 0.029 to spare, and K above 6 GHz was not run. The extracted block gives 1.358 at 5.77 GHz in the same check on its own netlist, and the sp bench gives 1.358 or more at all seven corners (bench manual). The schematic gives 1.394 at tt_27 and 1.502 at ss_80, both at 6 GHz. K is not predicted, and the stability study of step 8 is still to run
    * - 18
      - ngspice leaves the body of res_xhigh_po noiseless, so every NF leaves out the gate lines and the bias references
      - medium
      - ``set enable_noisy_r`` in every run's .spiceinit, from the ``[spice] init`` lines of signoff/lna.toml
      - tests/kitnoise.test (each resistor model of the block within 10 % of 4kTR through the tool's run path)
-     - fixed, the first cut's NF moves by 0.002 dB
+     - fixed, the first cut's NF moved by 0.002 dB on its schematic (taken before the repair)
    * - 19
-     - a schematic instance with nf fingers carries more current than the separate fingers that the layout draws (an nf = 4, 8 um nfet_01v8 carries 1.25 times four 2 um fingers at tt_27 and 1.72 times at ff_m20), so schematic figures differ from extracted ones
+     - schematic figures differ from extracted ones. Before the repair an nf = 4, 8 um nfet_01v8 carried 1.25 times the current of four 2 um fingers at tt_27 and 1.72 times at ff_m20, which this row first put down to the nf instance. The cause was the model bin. Without ``set ngbehavior=hsa`` ngspice takes the bin of a multi-finger instance from its total width, while the separate fingers of the layout take the bin of the finger width
      - high
-     - the tables carry each finger width that the block draws, and the prediction is held against the extracted block as well as the schematic
-     - ``dcpoint-nf-tt_27`` and ``dcpoint-nf-ff_m20``; ``chimatch check`` at tt_27 on both views in CI, schematic misses listed as predict rows
-     - open, the benches still read the schematic in the sizing cases
+     - ``set ngbehavior=hsa`` in every run (finding 22), so an nf instance takes the bin of its finger width. At every corner but tt an nf instance still draws apart from its fingers, because the kit's wrapper subcircuits compute the corner shift of the threshold (delvto) from the instance's total width, and swx_vth is zero at tt only. The tables carry each finger width that the block draws, the prediction is held against both views, and the sign-off judges the extracted block, which has one device a finger
+     - tests/binning.test (an nfet_01v8 of W = 8 um, nf = 4 against four 2 um fingers at a gate of 0.7 V), cases binning-hsa-tt_27 and binning-hsa-ff_m20; ``make check`` on the schematic at tt_27, ss_80 and ff_m20 and on the extracted block. The cases dcpoint-nf-tt_27 and dcpoint-nf-ff_m20 held only without hsa and are removed
+     - fixed at tt, open at the other corners. binning-hsa-tt_27 agrees to 6 digits. binning-hsa-ff_m20 gives 55.32 against 60.93 uA (-9.2 %), fails and is listed as a miss. In the block the prediction misses the schematic's M1.id by -4.2 % at ss_80 and +7.1 % at ff_m20, within the 10 % bound, and at ff_m20 the schematic's M1 draws 156.5 uA against 167.4 uA in the extracted block (``chimatch check --corner ff_m20`` on each netlist)
    * - 20
-     - the extracted block's IIP3 is 4.0 dB below the schematic's at tt_27 (-16.78 against -12.77 dBm in the two-tone bench)
+     - the extracted block's IIP3 was 4.0 dB below the schematic's at tt_27 (-16.78 against -12.77 dBm in the two-tone bench), with the simple bias cell and with the schematic run taken before the repair
      - medium
      - the prediction takes the extracted wiring capacitance of the signal nets, which moves it from -12.76 to -14.91 dBm; the largest wires are 152 fF on d3 and 17.8 fF on x, beside 28.8 fF of devices and CX (sizing manual, check against the operating point)
      - ``chimatch check`` at tt_27 on the extracted block in CI (IIP3 within 3 dB)
-     - open, the wiring explains about half the loss, and the other 1.9 dB is not found yet
+     - open. With the present lines and the constant-gm cell the two-tone bench at ff_m20 gives -13.77 dBm on the schematic and -15.89 dBm on the extracted block (``chimatch check --corner ff_m20`` on each netlist), 2.1 dB apart, and the prediction moves from -12.74 to -14.03 dBm with the wiring, 1.3 dB of it. At tt_27 the bench gives -13.49 dBm on the schematic and -16.79 dBm on the extracted block, 3.3 dB apart, and the prediction moves from -12.73 to -14.89 dBm with the wiring, so 1.1 dB of the loss is not found yet (sizing manual, Runs with the constant-gm cell)
    * - 21
-     - the prediction leaves out the supply bond wires, and S11 at 1.2 GHz misses the sp bench by 3.1 to 4.2 dB
+     - the prediction leaves out the supply bond wires, and S11 at 1.2 GHz misses the sp bench by 3.1 to 6.5 dB in ``chimatch check`` (-11.87 against -15.71 dB on the schematic at tt_27, -12.67 against -19.15 dB at ss_80, -9.605 against -12.67 dB on the extracted block at tt_27), and it holds within 2.3 dB on the schematic at ff_m20
      - low
      - none yet, the supply node would join every set of nodal equations; the misses are listed as predict rows
      - ``response-supply-1`` (the same bench without the supply wires holds within 0.6 dB)
      - open
+
+Measurements after the sign-off benches
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - 22
+     - the project's runs and the sign-off bin devices differently. The project's run folders started ngspice with ``set enable_noisy_r`` alone, so ngspice took the model bin of each multi-finger instance from its total width, while the sign-off starts every run with ``set ngbehavior=hsa``. At tt_27 on the schematic M1 (W = 8 um, nf = 4) drew 242.6 uA in the .op against 198.6 uA with hsa and 198.5 uA predicted, and about 30 predict rows of the schematic on the pending list were put down to the nf instances
+     - high
+     - one list of ``[spice] init`` lines in signoff/lna.toml (``set enable_noisy_r``, ``set ngbehavior=hsa`` and ``set num_threads=1``) for every run, which the tool writes into the .spiceinit of each run folder and refuses without hsa. A case shows the bin, and its negative form must run cleanly and differ. The schematic rows and figures are re-run
+     - binning-hsa-tt_27, binning-hsa-ff_m20 (listed as a miss), binning-without-tt_27 and binning-without-ff_m20 in tests/binning.test; sim-init-3b in tests/sim.test, which fails a configuration whose init lines leave out hsa
+     - fixed. At tt_27 the schematic holds every figure of ``chimatch check --corner tt_27`` except S11 at 1.2 GHz (finding 21). The pending rows that blamed the nf instances are removed, and the schematic figures of this table are re-run or marked as taken before the repair. The binning cases' results stand under finding 19 and the review of the third work orders, and the corner effect of delvto stays open under finding 19
+
+Review of the third work orders
+-------------------------------
+
+The third work orders were reviewed against the plan and ``signoff help``. The finding below concerns the repair, and the other four concern the sizing loop and its front.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20 8
+
+   * - failing case
+     - fix
+     - covered by
+     - state
+   * - a negative case that passes by an abort. Without hsa the bare W = 8 um, nf = 4 deck stops in the kit's parameter check, so a case asserting that the two currents do not agree passes with no current at all
+     - the negative case must run without an ngspice error and differ by more than 5 %, and an error fails either case
+     - binning-without-tt_27 and binning-without-ff_m20, which run through ``chimatch::sim::run`` (it fails on a non-zero exit and on any ngspice error line) and check that each current is printed and positive; binning-missing-1 shows that a run printing no current fails
+     - fixed, both negative cases finish without an ngspice error and differ by more than 5 % (74.30 against 50.16 uA at tt_27, 113.3 against 60.93 uA at ff_m20)

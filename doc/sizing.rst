@@ -189,7 +189,7 @@ The input node capacitance follows equation 5, with each gate in series with its
 
 where a_cs is the magnitude of the low-frequency gain from the CS pair's gates to d3. The procedures are ``chimatch::match::input_capacitance`` and ``input_impedance``, and ``return_loss`` gives S11 = 20 log10 |(Z_in - Rs)/(Z_in + Rs)|. With gds1, gds2, Cgd2 and the g2 and d2 capacitances at zero and k1 = 1 the procedure reduces to equation 4. The bias resistors R7, R4 and R8 are left out, because behind 10 pF they draw a negligible share of the input current. M6's Cgs is left out of the d2 load, because ``out`` follows d2 at the cancelling split, and M12's gate coupling to vbn is left out.
 
-The match case in tests/match.test drives the block's schematic netlist at tt_27 from a 50 ohm source through a 1 F DC block, with a 50 ohm load, and reads Z_in = v(in)/i(source) from .ac. Device values come from a .op of the same deck, each capacitance being the intrinsic value plus the overlap (Cgs2 = -cgs + cgso in the kit's sign convention), and R1, R3, R12, R5 and R6 come from the node voltages and branch currents. The d3 load behind a_cs is Rp || Rs of the active inductor from equation 2 of the reference paper, in parallel with the outputs of M3 and M4. Equation 2 prints R7 in Rs where R5 is meant, and R5 is used. Re and |Z_in| must agree within 10 % and Im within 5 ohm at each frequency, a margin set from the terms left out, which add up to about 3 ohm in Im and 4 % in Re at 1.2 GHz. ``tclsh tests/match.test`` printed:
+The match case in tests/match.test drives the block's schematic netlist at tt_27 from a 50 ohm source through a 1 F DC block, with a 50 ohm load, and reads Z_in = v(in)/i(source) from .ac. Device values come from a .op of the same deck, each capacitance being the intrinsic value plus the overlap (Cgs2 = -cgs + cgso in the kit's sign convention), and R1, R3, R12, R5 and R6 come from the node voltages and branch currents. The d3 load behind a_cs is Rp || Rs of the active inductor from equation 2 of the reference paper, in parallel with the outputs of M3 and M4. Equation 2 prints R7 in Rs where R5 is meant, and R5 is used. Re and |Z_in| must agree within 10 % and Im within 5 ohm at each frequency, a margin set from the terms left out, which in an estimate on the first cut, made before ngspice ran with ``set ngbehavior=hsa``, added up to about 3 ohm in Im and 4 % in Re at 1.2 GHz. ``tclsh tests/match.test`` printed:
 
 .. list-table::
    :header-rows: 1
@@ -200,22 +200,22 @@ The match case in tests/match.test drives the block's schematic netlist at tt_27
      - Re error
      - Im error
    * - 0.1 GHz
-     - 76.43 - 0.32j
-     - 75.25 - 0.22j
-     - -1.5 %
-     - +0.10 ohm
+     - 75.59 - 0.29j
+     - 74.50 - 0.18j
+     - -1.4 %
+     - +0.11 ohm
    * - 0.6 GHz
-     - 78.61 - 2.99j
-     - 78.11 - 2.17j
-     - -0.6 %
-     - +0.82 ohm
+     - 77.71 - 2.80j
+     - 77.53 - 2.01j
+     - -0.2 %
+     - +0.79 ohm
    * - 1.2 GHz
-     - 82.51 - 10.44j
-     - 85.30 - 9.79j
-     - +3.4 %
-     - +0.65 ohm
+     - 81.48 - 9.69j
+     - 85.14 - 9.83j
+     - +4.5 %
+     - -0.14 ohm
 
-In the same run the low-frequency form gives 64.93 ohm, 15 % below the figure at 0.1 GHz. The difference is mainly the feedback of gds2 through R3 (gds2 R3 = 0.15) and gds1 beside R1, so a match sized with G_in alone must be checked with ``input_impedance``. The first cut is not matched, at 76 ohm.
+In the same run the low-frequency form gives 66.11 ohm, 13 % below the figure at 0.1 GHz. The difference is mainly the feedback of gds2 through R3 (gds2 R3 = 0.12 in the run's .op) and gds1 beside R1, so a match sized with G_in alone must be checked with ``input_impedance``. The block is not matched yet, at 76 ohm.
 
 The planted fault matching_sign_flip (tests/faults/matching_sign_flip.patch) turns 1 + gm1 R1 into 1 - gm1 R1 in ``input_conductance``, and ``signoff`` expects tests/match.test to fail on the copy with the line ``==== match-conductance-1 gm2(1 + gm1 R1) + gmb2 FAILED``.
 
@@ -240,7 +240,7 @@ Gains are taken from ``in`` to ``out``. They follow the gain analysis of "A CMOS
    * - mismatch
      - delta = (H_CS - H_CG)/(H_CS + H_CG)
 
-The body effect sits in gmb6, so the follower gives about 0.42 and S21 comes out near 0.8 R3/Rs. The cancelling condition of section 2.4 (equation 18) reads H_CS = H_CG in this notation, that is gm3 + gm4 = |gm6 (G + gds2)/(gm5 Z_d3 Y_d2)|, in which the output node drops out. Without C_g2 and gds1 in the CG path its phase at 1.2 GHz came out at -4 degrees against -34 degrees simulated, so both are arguments of ``cg_gain``.
+The body effect sits in gmb6, so the follower gives about 0.45 in the .op of tests/cancellation.test and S21 comes out near 0.8 R3/Rs. The cancelling condition of section 2.4 (equation 18) reads H_CS = H_CG in this notation, that is gm3 + gm4 = |gm6 (G + gds2)/(gm5 Z_d3 Y_d2)|, in which the output node drops out. A form without C_g2 and gds1 in the CG path, never committed and evaluated on the first cut before ngspice ran with ``set ngbehavior=hsa``, put the path's phase at 1.2 GHz at -4 degrees against -34 degrees simulated, so both are arguments of ``cg_gain``. With them, the run of tests/cancellation.test gives -28.2 degrees predicted against -34.6 degrees simulated.
 
 Noise factor
 ------------
@@ -284,17 +284,17 @@ tests/cancellation.test runs the block's schematic netlist at tt_27 alone, with 
      - M2 noise, CS off (V2/Hz)
      - cut
    * - 0.2 GHz
-     - 6.92e-20
-     - 1.46e-18
-     - 13.3 dB
+     - 7.73e-20
+     - 1.62e-18
+     - 13.2 dB
    * - 0.6 GHz
-     - 7.57e-20
-     - 1.04e-18
-     - 11.4 dB
+     - 1.12e-19
+     - 1.23e-18
+     - 10.4 dB
    * - 1.2 GHz
-     - 2.27e-19
-     - 8.78e-19
-     - 5.9 dB
+     - 3.63e-19
+     - 1.07e-18
+     - 4.7 dB
 
 .. list-table::
    :header-rows: 1
@@ -305,31 +305,31 @@ tests/cancellation.test runs the block's schematic netlist at tt_27 alone, with 
      - CS/CG predicted, measured
      - NF predicted, measured
    * - 0.2 GHz
-     - 2.202 at -5.4, 2.130 at -6.1 degrees
-     - 2.746 at -3.0, 2.647 at -3.4 degrees
-     - 1.247 at 2.4, 1.243 at 2.7 degrees
-     - 5.23, 5.31 dB
+     - 2.3004 at -5.45, 2.2261 at -6.21 degrees
+     - 2.8419 at -3.72, 2.7443 at -4.15 degrees
+     - 1.2354 at 1.73, 1.2328 at 2.06 degrees
+     - 5.10, 5.18 dB
    * - 0.6 GHz
-     - 2.112 at -15.7, 2.058 at -18.1 degrees
-     - 2.833 at -9.9, 2.742 at -11.3 degrees
-     - 1.341 at 5.7, 1.333 at 6.8 degrees
-     - 5.31, 5.18 dB
+     - 2.2022 at -15.73, 2.1466 at -18.32 degrees
+     - 2.9144 at -12.18, 2.8267 at -13.55 degrees
+     - 1.3234 at 3.56, 1.3168 at 4.77 degrees
+     - 5.17, 5.08 dB
    * - 1.2 GHz
-     - 1.883 at -28.3, 1.846 at -34.4 degrees
-     - 3.007 at -25.1, 2.945 at -28.1 degrees
-     - 1.597 at 3.2, 1.596 at 6.2 degrees
-     - 5.61, 5.27 dB
+     - 1.9563 at -28.23, 1.9163 at -34.60 degrees
+     - 3.0051 at -29.48, 2.9511 at -32.50 degrees
+     - 1.5361 at -1.25, 1.5400 at 2.10 degrees
+     - 5.41, 5.25 dB
 
-The first cut is not at the cancelling split. Its CS path is 1.24 to 1.60 times the CG path, and the gm3 + gm4 that would cancel is 22.6, 21.0 and 17.6 mS at the three frequencies, against 28.2 mS. The input conductance from the devices is 13.3 mS against 12.7 mS for Re(Y_in) from the same run, where a match needs 20 mS. M2's noise therefore falls by only 5.9 dB at 1.2 GHz. The CS pair and the active inductor each carry about 0.9 of F - 1.
+The block is not at the cancelling split. Its CS path is 1.23 to 1.54 times the CG path, and the gm3 + gm4 that would cancel is 22.35, 20.87 and 17.98 mS at the three frequencies, against 27.62 mS. The input conductance from the devices is 13.46 mS against 12.85 mS for Re(Y_in) from the same run, where a match needs 20 mS. M2's noise therefore falls by only 4.7 dB at 1.2 GHz. In the on run the CS pair adds 0.91 to 0.95 to the noise factor and the active inductor 0.71 to 0.81.
 
-The individual noise terms are printed against the on run's shares without a tolerance, and they miss by up to about 35 %: the output stage by 0.109 against 0.169 at 0.2 GHz (the flicker of M6 is left out), R3 by about 20 %, and the residual by 0.118 against 0.090 at 0.6 GHz. The bias-resistor term (2e-4 to 4e-5 of F here) is not compared with a simulation yet.
+The individual noise terms are printed against the on run's shares without a tolerance, and they miss by up to about 37 %: the output stage by 0.101 against 0.151 at 0.2 GHz (the flicker of M6 is left out), R3 by 14 to 27 %, and the residual by 0.190 against 0.300 at 1.2 GHz. The bias-resistor term (2e-4 to 4e-5 of F here) is not compared with a simulation yet.
 
 Resistor noise
 --------------
 
 ngspice makes the body of res_xhigh_po, whose value depends on its own voltage, a behavioural resistor, and such a resistor has no thermal noise unless ``set enable_noisy_r`` is in effect. Without it only the two end resistors are noisy, and a res_xhigh_po_0p35 of 20 um gives 0.0015 of 4kTR. The line therefore stands in the ``[spice] init`` of signoff/lna.toml, and ``chimatch::sim::spiceinit`` writes the same lines into a .spiceinit in the folder of every ngspice run of the tool (``sim``, ``op``, ``check`` and ``tables``) and of every test. tests/kitnoise.test runs each resistor model of the block through ``chimatch::sim::run`` and holds its noise within 10 % of 4kTR: res_xhigh_po_0p35, res_xhigh_po_0p69, res_high_po_1p41, res_high_po_5p73 and res_generic_po all read between 0.99999 and 1.00001. The case ``kitnoise-without-1`` runs the same deck in a folder without the line and still finds res_xhigh_po_0p35 below 0.01 of 4kTR, so a run that loses the line shows it.
 
-The draft noise bench at tt_27 on the schematic (``tclsh bin/chimatch sim benches/noise.sp --corner tt_27``) gave a largest NF from 0.2 to 1.2 GHz of 5.3155 dB with the line and 5.3136 dB without it (the same deck in a folder without .spiceinit), and 5.5235 against 5.5190 dB at 0.1 GHz. The first cut's res_xhigh_po gate lines of 295 kohm sit behind 10 pF coupling capacitors, a corner near 54 kHz, so their noise moves NF by 0.002 to 0.005 dB in band.
+The noise bench at tt_27 on the schematic (``tclsh bin/chimatch sim benches/noise.sp --corner tt_27``) gives a largest NF from 0.2 to 1.2 GHz of 5.1774 dB with the line and 5.1754 dB without it (the same deck through ``chimatch::sim::run`` with only ``set ngbehavior=hsa`` and ``set num_threads=1`` in its .spiceinit), and 5.3686 against 5.3640 dB at 0.1 GHz. The block's res_xhigh_po gate lines of 295 kohm sit behind 10 pF coupling capacitors, a corner near 54 kHz, so their noise moves NF by 0.002 to 0.005 dB in band.
 
 Bias network noise
 ------------------
@@ -338,7 +338,7 @@ The noise bench prints ``bias_nf_delta_db``, the greatest difference from 0.1 to
 
 The bias network reaches the signal path through four noise currents: R7's between g1 and vbn, R8's between g4 and vbp, and the cell's own at its outputs vbn and vbp, where RFN and RFP feed the filter capacitors from the diodes. The bench places a 1 Tohm probe resistor across each of these node pairs (vbn to vss, vbp to vdd for the cell). A probe's noise current takes exactly the path of the current beside it, so its output noise times R_probe G is that current's share, where G is the conductance found across the same nodes by a 1 A test current at 1 Hz. The test current runs in a small-signal analysis, because the operating point resolves a DC step of a few millivolts only to about 1 %. Since the gates draw no current, G is 1/R7 and 1/R8 for the lines and 1/(RFN + 1/gm) for the cell. The probes load the nodes by 1 pS, and their own noise is subtracted from the total before NF is formed.
 
-The cell is therefore counted as the thermal noise of its output conductance. This leaves out the excess noise of its transistors over that of a resistor of 1/gm, and the noise that its branch currents put on the supplies through the bond wires. In one run of the noise deck at tt_27 whose per-source vectors were summed by device name on the schematic and by device number on the extracted netlist, a comparison that the project did not keep, the probes gave 0.97 to 0.995 of that sum over the band, and the probe beside R7 matched R7's own vectors within 1e-6. The comparison that is kept is tests/biasnoise.test, below.
+The cell is therefore counted as the thermal noise of its output conductance. This leaves out the excess noise of its transistors over that of a resistor of 1/gm, and the noise that its branch currents put on the supplies through the bond wires. In one run of the noise deck at tt_27 whose per-source vectors were summed by device name on the schematic and by device number on the extracted netlist, a comparison that the project did not keep and that was made before ngspice ran with ``set ngbehavior=hsa``, the probes gave 0.97 to 0.995 of that sum over the band, and the probe beside R7 matched R7's own vectors within 1e-6. The comparison that is kept is tests/biasnoise.test, below.
 
 ``tclsh tests/biasnoise.test`` checks the figure and the filtered line on the schematic at tt_27. It runs the bench with its noise plot written out, sums the vectors of the bias cell's devices and of R7 and R8 by name, and holds the bench's figure within 5 % of the result. A case checks that those vectors, with the rest, add up to the output noise within 1e-6. The hand check is the noise that RFN alone puts on vbn at 0.1 GHz, from a .noise with vbn as its output, against v² = 4kT R_FN / |1 + jωC (R_FN + 1/(gm + gds))|². Here gm and gds belong to the diode MON, and C is CFN plus M12's gate capacitance, whose gate-source part is reduced by the share of the gate voltage that M12's source follows through R12. R_FN comes from a 1 Hz test current across RFN. The tolerance is 2 %, because M12's drain node and the resistors' own capacitance at vbn are left out (about 0.3 %). The run printed:
 
@@ -352,15 +352,15 @@ The cell is therefore counted as the thermal noise of its output conductance. Th
    * - MON, 1/(gm + gds)
      - 2.46 kohm
    * - C at vbn (CFN 1265.0 fF)
-     - 1335.1 fF
+     - 1335.2 fF
    * - RFN's noise at vbn, simulated
      - 0.2798 nV/√Hz
    * - RFN's noise at vbn, from the formula above
      - 0.2804 nV/√Hz
    * - ``bias_nf_delta_db``, bench
-     - 0.003638 dB
+     - 0.003579 dB
    * - ``bias_nf_delta_db``, named sources
-     - 0.003713 dB
+     - 0.003652 dB
 
 On the extracted netlist (``tclsh bin/chimatch sim benches/noise.sp --corner C --netlist build/extracted/chimatch_lna.spice``) the figure is greatest at 0.1 GHz at every corner, where the lines' RC filters pass the most noise:
 
@@ -421,7 +421,7 @@ The cell ``active_inductor`` loads ``d3`` with an inductive admittance. Its equa
 
 The printed Rs of equation 2 has R7 where equation 1 has R5. The cell has no R7 and M9 is degenerated by R5, so R5 is used. The right-hand side printed for 1/Q in equation 3 works out to w0 Ls/Rs, which is Q itself, and the tool computes Q. With gds7, gds8, gmb9, gds9, gds10, gds11 and Cy at zero and Cd9 left out, the equations reduce to the reference paper's form. The gds and gmb9 terms are kept because at L = 0.15 um gds7 and gds10 are near a seventh of gm7 and gm10, and Cy is added because the pole at y adds about a third of Ls at the first-cut sizes. Ls is first order in the two time constants C_T/gx and Cy Ry, and the second-order term, which lowers the real part of the port impedance as w^2 rises, is left out. C_T takes the paper's three terms only, and the junctions of M7 and M8 and the Miller terms of Cgd8 and Cgd10 at x are left out. The gate capacitances of M7, M8 and M10 include the gate-body charge, because body and source share a node.
 
-The one-port case in tests/inductor.test places the cell alone from the block's netlist at tt_27, with an ideal 1.8 V supply and the port held at 0.68 V by a source that also carries the AC drive, and runs .ac from 10 MHz to 6 GHz at 20 points a decade. The port impedance is fitted to Z(f) over 10 MHz to 1.2 GHz by Nelder-Mead on the logarithms of Ls, Rs, Rp and Cp, in four rounds of at most 4000 iterations from the 10 MHz point. Above that band the simulated real part falls and turns negative at 3.77 GHz, which the passive equivalent circuit cannot follow. In the run of ``tclsh tests/inductor.test`` the port drew 0.368 mA, with R5 at 404.6 ohm, R6 at 1429.4 ohm, C_T at 22.58 fF and Cy at 15.21 fF. The fit settled within 3.83 % of the simulation from 10 MHz to 1.2 GHz, against a limit of 5 %.
+The one-port case in tests/inductor.test places the cell alone from the block's netlist at tt_27, with an ideal 1.8 V supply and the port held at 0.68 V by a source that also carries the AC drive, and runs .ac from 10 MHz to 6 GHz at 20 points a decade. The port impedance is fitted to Z(f) over 10 MHz to 1.2 GHz by Nelder-Mead on the logarithms of Ls, Rs, Rp and Cp, in four rounds of at most 4000 iterations from the 10 MHz point. Above that band the simulated real part falls and turns negative at 3.77 GHz, which the passive equivalent circuit cannot follow. In the run of ``tclsh tests/inductor.test`` the port drew 0.343 mA, with R5 at 404.6 ohm, R6 at 1429.4 ohm, C_T at 22.55 fF and Cy at 15.22 fF. The fit settled within 3.42 % of the simulation from 10 MHz to 1.2 GHz, against a limit of 5 %.
 
 .. list-table::
    :header-rows: 1
@@ -432,37 +432,37 @@ The one-port case in tests/inductor.test places the cell alone from the block's 
      - tolerance
      - result
    * - Ls
-     - 22.7 nH
-     - 19.8 nH
+     - 25.6 nH
+     - 22.5 nH
      - 15 %
      - pass
    * - Rs
-     - 276.3 ohm
-     - 283.1 ohm
+     - 308.9 ohm
+     - 317.2 ohm
      - 15 %
      - pass
    * - Rp
-     - 9.4e16 ohm
-     - 10.88 kohm
+     - 2.2e16 ohm
+     - 11.49 kohm
      - 25 %
      - miss
    * - Cp
      - below 1e-21 fF
-     - 25.2 fF
+     - 25.06 fF
      - 25 %
      - miss
    * - w0
-     - 7.4e12 Grad/s
-     - 44.77 Grad/s
+     - 1.8e14 Grad/s
+     - 42.12 Grad/s
      - 20 %
      - miss
    * - Q
-     - 6.1e11
-     - 3.13
+     - 1.5e13
+     - 2.99
      - 30 %
      - miss
 
-In the same run the reference paper's form gives Ls = 9.02 nH and Rs = 169.7 ohm. The fit leaves Rp and Cp open. Inside the band the loop's second-order term (-Rs tau_x tau_y, about -3.2e-19 ohm s^2 with tau_x = 44.9 ps and tau_y = 25.0 ps) offsets the effect of Rp and Cp (2 Cp Ls Rs + Ls^2/Rp, about +3.2e-19 ohm s^2), so in band the port looks like Rs + j w Ls and the one-port case cannot find the two parallel elements. The predicted equivalent circuit is within 16.6 % of the simulation up to 1.2 GHz. The comparisons of Rp, Cp, w0 and Q fail and are kept on the pending list. Checking them needs a case with the loop broken at y, which is not built.
+In the same run the reference paper's form gives Ls = 10.4 nH and Rs = 196 ohm. The fit leaves Rp and Cp open. Inside the band the loop's second-order term (-Rs tau_x tau_y, about -3.7e-19 ohm s^2 with tau_x = 45.5 ps and tau_y = 25.4 ps, from the run's .op) offsets the effect of Rp and Cp (2 Cp Ls Rs + Ls^2/Rp, about +4.0e-19 ohm s^2), so in band the port looks like Rs + j w Ls and the one-port case cannot find the two parallel elements. The predicted equivalent circuit is within 16.9 % of the simulation up to 1.2 GHz. The comparisons of Rp, Cp, w0 and Q fail and are kept on the pending list. Checking them needs a case with the loop broken at y, which is not built.
 
 DC level of d3
 --------------
@@ -473,7 +473,7 @@ At DC R4 carries no current, so M3 is diode-connected with VGS3 = V(d3). M4's ga
 
 I9 comes from the active inductor's own DC chain at the given V(d3). M8 conducts with VGS8 = V(d3) and VDS8 = V(x), and the diode M7 carries I8 and sets V(x) = vdd - VSG7. M10 mirrors it with VSG10 = VSG7 and VSD10 = vdd - V(y). I10 flows through R6 and the diode M11, so V(y) = VGS11 + I10 R6, and M9 with R5 meets VGS9 + I9 R5 = V(y), with its source at I9 R5 above vss. Each loop, and KCL at d3, is solved by bisection with 40 halvings inside a bracket. ``chimatch::dcpoint::port`` gives the chain at a given V(d3), and ``chimatch::dcpoint::solve`` gives V(d3), I3, I4, I9, I5, V(x) and V(y). M5 is read at VGS5 = V(d3) with VDS5 at the out level that the caller gives, because the solution does not compute the out level. A search that brackets no root fails with its ends and the residual at each end.
 
-Device currents come from the table's single finger, scaled by total width over the finger width. At the block's bias at tt_27, the table scaled to M4 (pfet_01v8, 180 um in 36 fingers) gives 8.4 % less current than one schematic instance with nf = 36, and scaled to M3 (nfet_01v8_lvt, 120 um in 24 fingers) 4.5 % less, in the cases ``dcpoint-fingers-M4`` and ``dcpoint-fingers-M3`` of tests/dcpoint.test, which hold each within 10 %. The chapter on the prediction below shows that this is a difference of the schematic's multi-finger instance, and that the extracted block, whose fingers are separate devices, agrees with the table within 1 %.
+Device currents come from the table's single finger, scaled by total width over the finger width. At the block's bias at tt_27 (VSG4 0.878 V and VSD4 1.111 V, VGS3 0.684 V and VDS3 0.683 V, from ``tclsh bin/chimatch op --corner tt_27``), the table scaled to M4 (pfet_01v8, 180 um in 36 fingers) gives 0.1 % more current than one schematic instance with nf = 36, and scaled to M3 (nfet_01v8_lvt, 120 um in 24 fingers) 0.5 % more, in the cases ``dcpoint-fingers-M4`` and ``dcpoint-fingers-M3`` of tests/dcpoint.test, which hold each within 10 %. With ``set ngbehavior=hsa`` a multi-finger instance at tt draws what its separate fingers draw. Before that line was set, the same cases gave 8.4 % and 4.5 % less at the first cut's bias, which was a difference of the schematic's instance and not of the table.
 
 The .op case in tests/dcpoint.test (``dcpoint-op-tt_27`` and ``dcpoint-op-ss_80``) runs the schematic netlist, reads V(vbp) and the out level from the same .op, and reads R5 = V(s9)/I9 and R6 = (V(y) - V(z))/I10 from it. The tables come from tests/cases/dcpoint_devices.tcl. The tolerances are 10 % on currents and 20 mV on V(d3), and V(x) and V(y) are printed without a tolerance. ``tclsh tests/dcpoint.test`` printed:
 
@@ -487,56 +487,56 @@ The .op case in tests/dcpoint.test (``dcpoint-op-tt_27`` and ``dcpoint-op-ss_80`
      - difference
    * - tt_27
      - I3
-     - 1.206 mA
-     - 1.322 mA
-     - -8.8 %
+     - 1.271 mA
+     - 1.281 mA
+     - -0.8 %
    * - tt_27
      - I4
-     - 1.564 mA
-     - 1.702 mA
-     - -8.1 %
+     - 1.644 mA
+     - 1.639 mA
+     - +0.3 %
    * - tt_27
      - I9
-     - 0.358 mA
-     - 0.379 mA
-     - -5.7 %
+     - 0.3733 mA
+     - 0.3584 mA
+     - +4.1 %
    * - tt_27
      - I5
-     - 1.826 mA
-     - 2.000 mA
-     - -8.7 %
+     - 1.924 mA
+     - 1.939 mA
+     - -0.8 %
    * - tt_27
      - V(d3)
-     - 0.6791 V
-     - 0.6830 V
-     - -3.9 mV
+     - 0.6836 V
+     - 0.6846 V
+     - -1.1 mV
    * - ss_80
      - I3
-     - 1.158 mA
-     - 1.250 mA
-     - -7.4 %
+     - 1.458 mA
+     - 1.490 mA
+     - -2.1 %
    * - ss_80
      - I4
-     - 1.517 mA
-     - 1.608 mA
-     - -5.7 %
+     - 1.895 mA
+     - 1.909 mA
+     - -0.7 %
    * - ss_80
      - I9
-     - 0.3595 mA
-     - 0.3577 mA
-     - +0.5 %
+     - 0.4366 mA
+     - 0.4187 mA
+     - +4.3 %
    * - ss_80
      - I5
-     - 1.738 mA
-     - 1.877 mA
-     - -7.4 %
+     - 2.164 mA
+     - 2.211 mA
+     - -2.1 %
    * - ss_80
      - V(d3)
-     - 0.6893 V
-     - 0.6911 V
-     - -1.8 mV
+     - 0.7125 V
+     - 0.7139 V
+     - -1.4 mV
 
-At the .op's own V(d3) the port alone gives I9 within -2.1 % at tt_27 and +2.1 % at ss_80. The currents run 6 to 9 % low, mostly from the finger count, and the margin to the 10 % of the prediction rows is small, so the sizing step must correct for it.
+At the .op's own V(d3) the port alone gives I9 5.2 % high at tt_27 and 5.5 % high at ss_80. The currents of M3, M4 and M5 lie within 2.1 % of the .op, and I9 runs 4 to 6 % high. The case's table holds 5 um fingers only, while the active inductor is drawn in 2 um fingers, which carry less current per um (``tables-narrow-1``). Every current holds the 10 % of the prediction rows with a margin of at least 4.5 %.
 
 IIP3-optimal split
 ------------------
@@ -547,7 +547,7 @@ A is the gain from ``in`` to d2 (M6's gate) and B the magnitude of the gain from
 
 Equation 22 is the zero of the factor 2(A Y - X) + A Y in the printed denominator of equation 20, which gives A = 2 RL gm5 B/(3 + gm6 RL), returned by ``chimatch::split::optimal``. ``chimatch::split::cancelling`` returns the noise-cancelling split A = gm5 RL B, at which M6's gate and source move together, and ``chimatch::split::greatest`` the candidate with the greatest AIP3. Each reports A/B, the CG share of the output gain gm6 A/(gm5 B + gm6 A), and A over the cancelling A. The split of equation 22 is reported only and never chosen, because it falls to 2/(3 + gm6 RL) of the cancelling A and gives up the cancellation of M2's noise.
 
-The two-tone case in tests/split.test runs the schematic netlist at tt_27 with tones at 1.0 and 1.01 GHz at -40 dBm, a 30 ns settle and a 100 ns window. The split is moved by R3's length in copies of the netlist, with the length for each target A taken from a straight line of A against length through two .op runs. At the block's .op gm5 = 22.2 mS, gm6 = 17.8 mS, B = 5.20 and A = 4.57 at 1 GHz. Equation 22 gives A = 2.97, which is 0.51 of the cancelling A of 5.78, and the first cut sits at 0.79. The output stage's AIP3 is ``aip3`` at each run's measured A and B, converted to available power at a matched input. ``tclsh tests/split.test`` printed:
+The two-tone case in tests/split.test runs the schematic netlist at tt_27 with tones at 1.0 and 1.01 GHz at -40 dBm, a 30 ns settle and a 100 ns window. The split is moved by R3's length in copies of the netlist, with the length for each target A taken from a straight line of A against length through two .op runs. At the block's .op gm5 = 21.7 mS, gm6 = 18.9 mS, B = 5.535 and A = 4.634 at 1 GHz. Equation 22 gives A = 3.044, which is 0.51 of the cancelling A of 6.008, and the block sits at 0.77. The output stage's AIP3 is ``aip3`` at each run's measured A and B, converted to available power at a matched input. ``tclsh tests/split.test`` printed:
 
 .. list-table::
    :header-rows: 1
@@ -560,26 +560,26 @@ The two-tone case in tests/split.test runs the schematic netlist at tt_27 with t
      - two-tone IIP3
      - output stage AIP3
    * - 0.7 times equation 22
-     - 1.258 um
-     - 1.946
-     - 5.269
+     - 1.356 um
+     - 2.016
+     - 5.608
      - 0.33
-     - -12.93 dBm
-     - -4.80 dBm
+     - -13.60 dBm
+     - -5.55 dBm
    * - equation 22
-     - 2.770 um
-     - 2.967
-     - 5.260
-     - 0.51
-     - -12.59 dBm
-     - -4.55 dBm
+     - 2.868 um
+     - 3.046
+     - 5.597
+     - 0.50
+     - -13.26 dBm
+     - -5.26 dBm
    * - 1.4 times equation 22
-     - 4.788 um
-     - 4.180
-     - 5.245
-     - 0.72
-     - -12.24 dBm
-     - -4.14 dBm
+     - 4.883 um
+     - 4.279
+     - 5.579
+     - 0.71
+     - -12.90 dBm
+     - -4.82 dBm
 
 IIP3 does not peak at the split of equation 22 and rises by 0.7 dB towards the cancelling split. The expansion of equation 19 predicts the same direction at this block, because K5 and K6 are both negative and no real split cancels the third-order terms. The case that asserts a peak at the split, ``split-twotone-2``, fails and is kept on the pending list. The block's IIP3 lies about 8 dB below the output stage's own, so it is set before the output stage.
 
@@ -748,7 +748,7 @@ The project's target is gm1, gm2 and gm3 + gm4 within 5 % of tt_27 at every corn
 Supply current
 ~~~~~~~~~~~~~~
 
-The loop raises every current at 80 C, where the core resistor has fallen. The .op supply current of the extracted block (table above) is highest at fs_80 with 5.625 mA, and the 80 C corners give 5.184 (ss_80), 5.401 (sf_80) and 5.625 mA (fs_80), so all lie under the 6 mA row. The schematic draws more, because its multi-finger instances simulate apart from the drawn fingers: the start-up bench's .op gave 5.520, 5.938 and 5.944 mA at ss_80, sf_80 and fs_80. The dc bench of the sign-off will judge the row on the extracted block.
+The loop raises every current at 80 C, where the core resistor has fallen. The .op supply current of the extracted block (table above) is highest at fs_80 with 5.625 mA, and the 80 C corners give 5.184 (ss_80), 5.401 (sf_80) and 5.625 mA (fs_80), so all lie under the 6 mA row. On the schematic the start-up bench's .op (``tclsh bin/chimatch sim benches/startup.sp --corner C``) gives 5.240, 5.500 and 5.531 mA at ss_80, sf_80 and fs_80. Before every run set ``ngbehavior=hsa`` it gave 5.520, 5.938 and 5.944 mA, because each multi-finger instance took the model bin of its total width. The schematic's remaining difference from the extracted block at these corners comes from the kit's corner shift of the threshold, which it computes from an instance's whole width. The dc bench of the sign-off judges the row on the extracted block.
 
 Start-up
 ~~~~~~~~
@@ -1043,7 +1043,7 @@ Linearity budget
 
 The CS path sums to -79.5 dBm, and the CG path to -99.0 dBm. The total is -78.8 dBm, and IIP3 is -12.76 dBm. The mixing terms are 10 to 14 dB above each device's own third-order term. Most of the second-order voltage at d3 (-59.5 dBV at the tone difference) comes from the active inductor. The CS pair's own second-order currents nearly cancel, because M3 and M4 draw theirs in opposite directions. Step 8 starts from this budget. Less swing at d3, or a linearized active inductor, acts on the four largest terms. The CG path and the pair lie 20 dB below.
 
-tests/pathtone.test holds the prediction against three transient runs of the schematic at tt_27. The runs use cosine tones of -40 dBm each behind 50 ohm, with no package. The first run is the whole block. The second is the CS path alone, with d2 held at AC ground by 1 uF inside a copy of the netlist. The third is the CG path alone, with C3 and C4 returned to the sources of M3 and M4. Each phasor is read over a window of exactly 100 ns. The project's tolerance is 2 dB and 30 degrees.
+tests/pathtone.test holds the prediction against three transient runs of the schematic at tt_27. The runs use cosine tones of -40 dBm each behind 50 ohm, with no package. The first run is the whole block. The second is the CS path alone, with d2 held at AC ground by 1 uF inside a copy of the netlist. The third is the CG path alone, with C3 and C4 returned to the sources of M3 and M4. Each phasor is read over a window of exactly 100 ns. The project's tolerance is 2 dB and 30 degrees. The table gives the figures that ``make test`` printed with ``set ngbehavior=hsa`` in the run folders.
 
 .. list-table::
    :header-rows: 1
@@ -1054,46 +1054,46 @@ tests/pathtone.test holds the prediction against three transient runs of the sch
      - prediction
    * - whole block
      - IM3 at out
-     - -80.18 dBm, -166.1 deg
-     - -78.93 dBm, 178.4 deg
+     - -78.69 dBm, -171.3 deg
+     - -78.99 dBm, 178.4 deg
    * - whole block
      - IIP3
-     - -12.17 dBm
-     - -12.72 dBm
+     - -12.83 dBm
+     - -12.69 dBm
    * - whole block
      - d3 at f2 - f1
-     - -60.62 dBV, -179.2 deg
-     - -59.55 dBV, 179.4 deg
+     - -59.79 dBV, -179.1 deg
+     - -59.56 dBV, 179.4 deg
    * - whole block
      - d3 at 2 f1
-     - -66.04 dBV, 68.5 deg
-     - -66.20 dBV, 51.0 deg
+     - -65.95 dBV, 60.7 deg
+     - -66.22 dBV, 51.2 deg
    * - CS path alone
      - IM3 at out
-     - -82.08 dBm, -154.3 deg
-     - -80.89 dBm, -171.1 deg
+     - -80.64 dBm, -161.3 deg
+     - -80.97 dBm, -170.8 deg
    * - CS path alone
      - IIP3
-     - -13.79 dBm
-     - -14.46 dBm
+     - -14.44 dBm
+     - -14.44 dBm
    * - CS path alone
      - d3 at f2 - f1
-     - -60.45 dBV, -179.1 deg
-     - -59.45 dBV, 179.5 deg
+     - -59.54 dBV, -179.1 deg
+     - -59.46 dBV, 179.5 deg
    * - CS path alone
      - d3 at 2 f1
-     - -65.87 dBV, 73.5 deg
-     - -66.32 dBV, 57.2 deg
+     - -65.75 dBV, 65.9 deg
+     - -66.33 dBV, 57.5 deg
    * - CG path alone
      - IM3 at out
-     - -90.55 dBm, 158.2 deg
-     - -88.94 dBm, 159.2 deg
+     - -88.51 dBm, 158.5 deg
+     - -88.78 dBm, 159.2 deg
    * - CG path alone
      - IIP3
-     - -10.91 dBm
-     - -11.41 dBm
+     - -11.77 dBm
+     - -11.46 dBm
 
-Every figure holds except the tones at d3 with the CG path alone. There the run gives -131.7 and -106.2 dBV and the prediction, with no path from in to d3, gives exactly zero. Both are listed as misses. The paths' IM3 from the two single-path runs adds to within about 0.3 dB of the whole block.
+Every figure holds except the tones at d3 with the CG path alone. There the run gives -130.03 and -104.29 dBV and the prediction, with no path from in to d3, gives exactly zero. Both are listed as misses. Before every run set hsa, the CS path's IM3 missed by 2.02 dB and 20.0 degrees, because M1, M2 and M12 took the bins of their total widths. It now holds within 0.33 dB and 9.5 degrees. The phasor sum of the two single-path IM3 figures is -78.14 dBm, 0.55 dB above the whole block.
 
 Check against the operating point
 ---------------------------------
@@ -1423,7 +1423,7 @@ The six runs below describe the first cut with its simple bias cell (RREFN into 
      - -0.2 %
      - -0.1 %
 
-The extracted block agrees with the prediction within 0.6 % in every current and gm and within 1.3 mV in every net at all three corners. The schematic misses, and the misses come from the schematic's instances, not from the tables. A schematic transistor is one instance with nf fingers (M1 is W = 8 um with nf = 4), while the layout draws the fingers as separate devices that the extraction lists one by one. One nf = 4, W = 8 um nfet_01v8 at VGS = 0.8 V and VDS = 1.6 V carries 1.252 times the current of four separate 2 um fingers at tt_27, and 1.720 times at ff_m20, as ``tclsh tests/dcpoint.test`` printed in the cases ``dcpoint-nf-tt_27`` and ``dcpoint-nf-ff_m20``. The bias cell's MREFN (one finger) holds in both views. M1 and what follows from its current (V(g2), V(in), M12 and M2) miss on the schematic, and the active inductor's 2 um devices miss at ff_m20. Every figure that a bench reads on the schematic carries this error, up to 39 % in M1's current at ff_m20, so the sign-off figures are the extracted ones.
+The extracted block agrees with the prediction within 0.6 % in every current and gm and within 1.3 mV in every net at all three corners. The schematic columns of this table and the next were taken while the project's run folders set ``enable_noisy_r`` alone, so ngspice gave each multi-finger instance of the schematic the model bin of its total width, where the sign-off and the extracted block use the bin of one finger. M1 (W = 8 um with nf = 4) then drew 1.25 times the current of its four fingers at tt_27 and 1.72 times at ff_m20, and the schematic misses of these tables follow from that. The runs with every run folder set alike are in the next section.
 
 The small-signal rows of the four full runs of ``make check`` on the tables, netlists and layout of the commit that adds them are below, again with the simple bias cell. Each entry is the prediction, the bench figure and their difference in dB. An entry marked listed stands on the pending list.
 
@@ -1481,5 +1481,97 @@ The small-signal rows of the four full runs of ``make check`` on the tables, net
      - 0.80 at 5.53 GHz
      - 1.67 at 6 GHz
 
-S21 at 0.6 GHz holds the specification's 2 dB everywhere. The S11 misses at 1.2 GHz come from the supply bond wires that the prediction leaves out (see the small-signal prediction above). The misses at ff_m20 on the schematic follow its DC point, which misses the prediction by up to 39 % because of the nf instances. On the extracted block the prediction with the wiring capacitance gives IIP3 2.15 dB below the schematic's prediction, against a loss of 4.0 dB in the two-tone bench. The capacitance explains about half of that loss. The largest wires, as ``chimatch predict --corner tt_27 --netlist build/extracted/chimatch_lna.spice`` prints them, are 152.1 fF on d3 and 17.8 fF on x, where the devices and CX give 28.8 fF in tests/cancellation.test. The other 1.9 dB, and the rise of the extracted NF at 1.2 GHz, are not explained yet (design review finding 20). K at ff_m20 falls below 1 near 5.5 GHz on the schematic, as design review finding 17 records.
+S21 at 0.6 GHz holds the specification's 2 dB everywhere. The S11 misses at 1.2 GHz come from the supply bond wires that the prediction leaves out (see the small-signal prediction above). The misses at ff_m20 on the schematic were taken with the wrong bin, as said above. With the simple bias, the extracted block's IIP3 lay 4.0 dB below the schematic's in the two-tone bench, and the prediction with the wiring capacitance moved by 2.15 dB. The largest wires, as ``chimatch predict --corner tt_27 --netlist build/extracted/chimatch_lna.spice`` prints them, are 152.1 fF on d3 and 17.8 fF on x, where the devices and CX gave 28.8 fF in tests/cancellation.test (28.6 fF in its present run).
 
+Runs with the constant-gm cell
+------------------------------
+
+The runs below were made with ``tclsh bin/chimatch check --corner C`` and ``tclsh bin/chimatch check --corner C --netlist build/extracted/chimatch_lna.spice`` on the tables, netlists and layout of the commit that sets ``ngbehavior=hsa`` in every run folder. DC entries are differences from the .op. Small-signal entries are the prediction and the bench figure in dB. An entry marked listed stands on the pending list, and the two entries marked missed come from a run at ff_m20 on the extracted block with the benches, which ``make check`` runs at DC only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_27 schematic
+     - ss_80 schematic
+     - ff_m20 schematic
+     - tt_27 extracted
+     - ff_m20 extracted
+   * - DC, worst current or gm
+     - +0.7 % (M2.id)
+     - -4.2 % (M1.id)
+     - +7.1 % (M1.id)
+     - +0.7 % (M2.id)
+     - +1.2 % (M12.id)
+   * - DC, worst net
+     - -1.0 mV (d2)
+     - +7.2 mV (in)
+     - -8.2 mV (g2)
+     - within 1.3 mV
+     - -1.3 mV (d2)
+   * - supply current
+     - 4.487 / 4.484 mA
+     - 5.176 / 5.243 mA
+     - 4.288 / 4.213 mA
+     - 4.487 / 4.484 mA
+     - 4.288 / 4.280 mA
+   * - S11 at 0.1 GHz
+     - -14.07 / -13.87
+     - -15.53 / -16.08
+     - -15.58 / -14.06
+     - -13.92 / -13.56
+     - -15.39 / -14.96
+   * - S11 at 0.6 GHz
+     - -13.40 / -14.20
+     - -14.59 / -16.56
+     - -14.79 / -14.32
+     - -12.46 / -12.17
+     - -13.71 / -13.33
+   * - S11 at 1.2 GHz
+     - -11.87 / -15.71 listed
+     - -12.67 / -19.15 listed
+     - -13.05 / -15.31
+     - -9.605 / -12.67 listed
+     - -10.47 / -12.52
+   * - S21 at 0.6 GHz
+     - 15.63 / 15.87
+     - 15.87 / 16.13
+     - 15.53 / 15.69
+     - 15.87 / 16.42
+     - 15.63 / 16.10
+   * - NF at 0.2 GHz
+     - 5.046 / 5.177
+     - 5.718 / 5.795
+     - 3.900 / 4.595 listed
+     - 5.048 / 5.214
+     - 3.894 / 4.642 missed
+   * - NF at 0.6 GHz
+     - 4.917 / 5.053
+     - 5.625 / 5.739
+     - 3.695 / 4.190
+     - 5.066 / 5.159
+     - 3.752 / 4.200
+   * - NF at 1.2 GHz
+     - 4.822 / 5.148
+     - 5.520 / 5.933
+     - 3.554 / 4.152 listed
+     - 4.971 / 5.517 listed
+     - 3.626 / 4.505 missed
+   * - IIP3 (dBm)
+     - -12.73 / -13.49
+     - -11.79 / -12.53
+     - -12.74 / -13.77
+     - -14.89 / -16.79
+     - -14.03 / -15.89
+   * - least Rollett K
+     - 1.394 at 6 GHz
+     - 1.502 at 6 GHz
+     - 1.029 at 6 GHz
+     - 1.678 at 6 GHz
+     - 1.358 at 5.77 GHz
+
+At tt_27 the schematic now draws what the extracted block draws, within 0.03 % in every current above 1 uA. At the other corners the schematic's multi-finger instances still move with the corner apart from separate fingers, because the kit computes its corner shift of the threshold from the instance's whole width. M1 (W = 8 um, nf = 4) draws 156.5 uA at ff_m20 on the schematic against 167.4 uA extracted and 167.7 uA predicted. All DC figures hold their tolerance on both views.
+
+NF at ff_m20 misses on both views, by 0.69 to 0.88 dB. Set against the .noise shares of a copy of the noise bench, most of the miss at 0.2 GHz is the residual term of the noise factor. That term, |delta|^2 F_unc, takes M1, R1 and M2 as cancelled where the two paths' gains are equal, which is the cancelling condition only with a matched input. At ff_m20 gin·Rs is 0.713 at 0.2 GHz, so cancelling needs a CS/CG ratio of 1.40 where the paths give 0.91. The run gives M1, R1 and M2 together 0.370 of the source's noise at 0.2 GHz and 0.165 at 1.2 GHz, against 0.016 and 0.001 predicted. At tt_27 the same term gives 0.053 against 0.116, which lies within the tolerance of the total. The other half of the miss at 1.2 GHz is shared with tt_27. The pair, active inductor and R3 terms are each 0.03 to 0.09 low there.
+
+IIP3 is predicted 0.7 to 1.9 dB above the two-tone bench in every run. At tt_27 on the schematic the offset is not a level effect, because the bench's IIP3 moved by about 0.2 dB from -50 to -40 dBm per tone in uncommitted copies of the two-tone deck with a settled window. It comes from the linear response at 1 GHz, which the prediction puts 0.8 dB low at d3 and x and 1.1 dB low at g2 and d2 against an uncommitted .ac run of the same block. With the tone voltages of that .ac run in place of the predicted ones, the prediction's own third-order terms give -13.43 dBm against -13.49 dBm in the bench. Which capacitance of the d3 cluster and the g2 node the linear response lacks is not found yet. On the extracted block at tt_27 the bench gives 3.3 dB less than on the schematic, and the wiring capacitance moves the prediction by 2.16 dB, so 1.1 dB of the extracted loss is not explained yet (design review finding 20). The extracted NF at 1.2 GHz, 0.55 dB above the prediction, is not explained yet either.

@@ -199,11 +199,11 @@ test dcpoint-setup-1 {the tables and the block netlist are built} -body {
     set built
 } -result 0
 
-# the table holds one nf=1 finger; a device of many fingers draws more at the same bias,
-# and the scaled table current must stay within the 10 % of the prediction rows
+# the table holds one nf=1 finger, scaled by the finger count, and must stay within
+# the 10 % of the prediction rows; the bias is the block's, from chimatch op at tt_27
 foreach {device flavour length width fingers vgs vds} {
-    M4 pfet_01v8 0.15 180 36 0.871 1.113
-    M3 nfet_01v8_lvt 0.35 120 24 0.682 0.682
+    M4 pfet_01v8 0.15 180 36 0.878 1.111
+    M3 nfet_01v8_lvt 0.35 120 24 0.684 0.683
 } {
     test dcpoint-fingers-$device "$device as $fingers table fingers is within 10 % of the drawn device at tt_27" -body {
         set kit [chimatch::require_kit sky130A]
@@ -231,36 +231,6 @@ foreach {device flavour length width fingers vgs vds} {
         puts [format "%s: %d table fingers %.4g A, drawn device %.4g A, %+.1f %%" $device $fingers $scaled $drawn [expr {100 * $error}]]
         expr {abs($error) <= 0.10 ? "ok" : [format "%+.1f %%" [expr {100 * $error}]]}
     } -result ok
-}
-
-# one schematic instance with nf fingers against the separate fingers that the
-# layout draws and the extraction lists; ngspice gives the instance more current
-foreach corner {tt_27 ff_m20} {
-    test dcpoint-nf-$corner "an nf = 4 instance of nfet_01v8 carries more than four separate 2 um fingers at $corner" -body {
-        set kit [chimatch::require_kit sky130A]
-        set settings [chimatch::sim::corner $corner]
-        set deck [list "* one nf = 4 instance against four single fingers" \
-            ".lib $kit/libs.tech/combined/sky130.lib.spice [dict get $settings process]" \
-            ".temp [dict get $settings temp]" "vg g 0 0.8" "vd d 0 1.6" \
-            "x1 d g 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4" \
-            "x2 d g 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1" \
-            ".control" "op" \
-            "let ratio = @m.x1.msky130_fd_pr__nfet_01v8\[id\]/@m.x2.msky130_fd_pr__nfet_01v8\[id\]/4" \
-            "print ratio" ".endc" ".end"]
-        set run [scratch dcpoint_nf_$corner]
-        set handle [open [file join $run deck.sp] w]
-        puts $handle [join $deck \n]
-        close $handle
-        set here [pwd]
-        cd $run
-        set output [exec ngspice -b deck.sp 2>@1]
-        cd $here
-        if {![regexp {(?n)^ratio = (\S+)$} $output -> ratio]} {
-            error "the nf run printed no ratio"
-        }
-        puts [format "%s: nf = 4 instance over four 2 um fingers %.3f" $corner $ratio]
-        expr {$ratio > 1.1}
-    } -result 1
 }
 
 # tolerances: 10 % on currents, 20 mV on V(d3); the tables hold one 5 um finger at

@@ -30,8 +30,8 @@ foreach {name model} {
 }
 
 test kitnoise-folder-1 {the run folder holds the project's .spiceinit} -body {
-    string trim [read_file [file join $::root build test kitnoise run .spiceinit]]
-} -result {set enable_noisy_r}
+    split [string trim [read_file [file join $::root build test kitnoise run .spiceinit]]] \n
+} -result {{set enable_noisy_r} {set ngbehavior=hsa} {set num_threads=1}}
 
 # without the line, ngspice makes the voltage-dependent body of res_xhigh_po a
 # behavioural resistor with no noise, and only its two end resistors are noisy

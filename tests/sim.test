@@ -31,9 +31,9 @@ test sim-corners-6 {an unknown corner name fails} -body {
 } -returnCodes error -match glob -result {*unknown corner tt_125*}
 
 # .spiceinit lines
-test sim-init-1 {the sign-off configuration sets enable_noisy_r} -body {
+test sim-init-1 {the sign-off configuration sets enable_noisy_r and ngbehavior=hsa} -body {
     chimatch::sim::init_lines
-} -result {{set enable_noisy_r}}
+} -result {{set enable_noisy_r} {set ngbehavior=hsa} {set num_threads=1}}
 
 test sim-init-2 {a configuration without spice init lines fails} -body {
     chimatch::sim::init_lines [file join $cases config_no_spice.toml]
@@ -41,7 +41,11 @@ test sim-init-2 {a configuration without spice init lines fails} -body {
 
 test sim-init-3 {init lines that leave out enable_noisy_r fail} -body {
     chimatch::sim::init_lines [file join $cases config_quiet_spice.toml]
-} -returnCodes error -match glob -result {*do not set enable_noisy_r}
+} -returnCodes error -match glob -result {*do not hold 'set enable_noisy_r'}
+
+test sim-init-3b {init lines that leave out ngbehavior=hsa fail} -body {
+    chimatch::sim::init_lines [file join $cases config_no_hsa.toml]
+} -returnCodes error -match glob -result {*do not hold 'set ngbehavior=hsa'}
 
 test sim-init-4 {a missing configuration fails} -body {
     chimatch::sim::init_lines [file join $cases no_such_config.toml]
@@ -106,8 +110,8 @@ test sim-run-1 {a tiny run gives its figure} -body {
 test sim-run-1b {the run folder gets the project's .spiceinit} -body {
     set folder [file join [scratch simrun1b] run]
     chimatch::sim::run [file join $cases bench_divider.sp] [file join $cases tiny_netlist.spice] tt_27 $folder
-    string trim [read_file [file join $folder .spiceinit]]
-} -result {set enable_noisy_r}
+    split [string trim [read_file [file join $folder .spiceinit]]] \n
+} -result {{set enable_noisy_r} {set ngbehavior=hsa} {set num_threads=1}}
 
 test sim-run-2 {a run that prints no figure fails} -body {
     set folder [scratch simrun2]

@@ -53,9 +53,9 @@ test tables-build-2 {the table header names every column with its unit} -body {
 
 test tables-build-3 {each run folder holds the project's .spiceinit} -body {
     lmap run {run_dc_tt_27 run_noise_ss_80} {
-        string trim [read_file [file join $folder $run .spiceinit]]
+        split [string trim [read_file [file join $folder $run .spiceinit]]] \n
     }
-} -result {{set enable_noisy_r} {set enable_noisy_r}}
+} -result {{{set enable_noisy_r} {set ngbehavior=hsa} {set num_threads=1}} {{set enable_noisy_r} {set ngbehavior=hsa} {set num_threads=1}}}
 
 # rows against single-device runs
 set corners [chimatch::sim::corners]

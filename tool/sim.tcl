@@ -52,7 +52,8 @@ proc ::chimatch::sim::corner {name {path ""}} {
 }
 
 # .spiceinit lines of the sign-off configuration, which every run of the project shares;
-# without enable_noisy_r the body of res_xhigh_po is noiseless in .noise
+# without enable_noisy_r the body of res_xhigh_po is noiseless in .noise, and without
+# ngbehavior=hsa a multi-finger instance takes the model bin of its total width
 proc ::chimatch::sim::init_lines {{path ""}} {
     variable init
     if {$path eq ""} {set path [file join $::chimatch::root signoff lna.toml]}
@@ -64,16 +65,19 @@ proc ::chimatch::sim::init_lines {{path ""}} {
         ::chimatch::fail "$path has no \[spice\] init lines"
     }
     set lines [dict get $data spice init]
-    if {"set enable_noisy_r" ni $lines} {
-        ::chimatch::fail "the \[spice\] init lines of $path do not set enable_noisy_r"
+    foreach needed {"set enable_noisy_r" "set ngbehavior=hsa"} {
+        if {$needed ni $lines} {
+            ::chimatch::fail "the \[spice\] init lines of $path do not hold '$needed'"
+        }
     }
     set init($path) $lines
     return $lines
 }
 
-proc ::chimatch::sim::spiceinit {folder} {
+proc ::chimatch::sim::spiceinit {folder {lines ""}} {
+    if {$lines eq ""} {set lines [init_lines]}
     set handle [open [file join $folder .spiceinit] w]
-    puts $handle [join [init_lines] \n]
+    puts $handle [join $lines \n]
     close $handle
 }
 
@@ -130,18 +134,19 @@ proc ::chimatch::sim::flat {netlist} {
 }
 
 # one batch run in its own folder; figures are the "name = number" lines
-proc ::chimatch::sim::run {benchfile netlist cornername folder} {
-    return [finish [start $benchfile $netlist $cornername $folder]]
+proc ::chimatch::sim::run {benchfile netlist cornername folder {lines ""}} {
+    return [finish [start $benchfile $netlist $cornername $folder $lines]]
 }
 
-# a batch run started in the background, so that several can run at once
-proc ::chimatch::sim::start {benchfile netlist cornername folder} {
+# a batch run started in the background, so that several can run at once; lines
+# other than the project's own serve only a case that shows what a line does
+proc ::chimatch::sim::start {benchfile netlist cornername folder {lines ""}} {
     ::chimatch::require_tool ngspice
     set shell [::chimatch::require_tool sh]
     set corner [corner $cornername]
     set text [deck $benchfile $netlist $corner]
     file mkdir $folder
-    spiceinit $folder
+    spiceinit $folder $lines
     set deckfile [file join $folder [file rootname [file tail $benchfile]].sp]
     set handle [open $deckfile w]
     puts $handle $text

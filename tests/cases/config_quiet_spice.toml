@@ -1,4 +1,4 @@
 name = "lna"
 
 [spice]
-init = ["set num_threads=1"]
+init = ["set ngbehavior=hsa", "set num_threads=1"]

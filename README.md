@@ -40,7 +40,15 @@ On a fresh machine, from the project root:
 
 `make` builds the device tables, the schematic netlist, the layout and the extracted netlist into build/. `make tables` writes the device, noise, resistor and capacitor tables of every corner into build/tables/, and `make op` writes the operating point at tt and 27 C into build/op/. `make predict` prints the DC point that the tool predicts at tt and 27 C, with Zin, S11, S21, NF and IIP3 that follow from it, and writes them into build/predict/. `make bias` sizes the constant-gm bias cell for the branch currents kept in design/sizes.tcl and prints its currents and gm at every corner (`tclsh bin/chimatch bias --write` puts the chosen lengths into design/sizes.tcl). `make check` holds the prediction against the operating point and against the sp, noise and two-tone benches. It checks the schematic at tt_27, ss_80 and ff_m20 and the extracted block at tt_27 in full, and the extracted block at the other six corners at DC only, and then holds the bias cell's spread of gm over the corners on the extracted block. It fails when a figure misses its tolerance without a `predict:` row in signoff/pending, or when a listed figure holds. `make signoff` runs `signoff run signoff/lna.toml`. `make crosscheck` then reads the report of that run (build/signoff/lna/report.json) and holds S21 of the sp bench's .sp analysis against its .ac analysis within 0.1 dB at every corner, from the run logs beside the report. It fails when the report is missing, is not JSON or holds no spec check that ran, when a run log or a figure is missing or not a finite number, and when a run log is newer than the report.
 
-Every ngspice run of the tool, the tests and `signoff` starts with `set enable_noisy_r` (the `[spice] init` lines of signoff/lna.toml), without which ngspice leaves the body of res_xhigh_po noiseless.
+Every ngspice run of the tool, the tests and `signoff` starts with the `[spice] init` lines of signoff/lna.toml, which the tool writes into a .spiceinit in each run folder:
+
+| line | reason |
+|---|---|
+| `set enable_noisy_r` | without it ngspice leaves the body of res_xhigh_po noiseless |
+| `set ngbehavior=hsa` | without it ngspice picks the model bin of a multi-finger instance by its total width, as `signoff` does not |
+| `set num_threads=1` | one thread a run, as in `signoff`, so that parallel runs share the cores by count |
+
+The kit computes its corner shift of the threshold voltage from the width of the whole instance, so at every corner but tt a multi-finger instance of the schematic (W = 8 um, nf = 4) still draws apart from the separate fingers that the layout draws. In tests/binning.test an nfet_01v8 of four 2 um fingers at a gate of 0.7 V draws the same current both ways at tt_27, and 55.32 against 60.93 uA (-9.2 %) at ff_m20. The sign-off judges the extracted block, which holds one device a finger.
 
 ## Tools
 
