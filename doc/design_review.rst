@@ -267,3 +267,29 @@ The third work orders were reviewed against the plan and ``signoff help``. The f
      - the negative case must run without an ngspice error and differ by more than 5 %, and an error fails either case
      - binning-without-tt_27 and binning-without-ff_m20, which run through ``chimatch::sim::run`` (it fails on a non-zero exit and on any ngspice error line) and check that each current is printed and positive; binning-missing-1 shows that a run printing no current fails
      - fixed, both negative cases finish without an ngspice error and differ by more than 5 % (74.30 against 50.16 uA at tt_27, 113.3 against 60.93 uA at ff_m20)
+
+Review of the tool
+------------------
+
+The tool's own code was read for hangs and races, and a seeded mutation draw was run over its newer parts. Each finding below came with the case that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20 8
+
+   * - failing case
+     - fix
+     - covered by
+     - state
+   * - a sizes file holding ``while 1 {}`` hangs the tool, because the command budget of the sizes runner counts no command that a loop body compiles inline, and an empty body holds none
+     - the runner refuses ``while``, ``for``, ``lmap``, ``time``, ``timerate``, ``after``, ``vwait``, ``dict`` and ``interp`` with a message that names the command, and ``foreach`` counts its turns against the budget before it runs
+     - sizes-2.18 to sizes-2.18f in tests/sizes.test (an empty while loop fails within 5 s with the message, a for loop and a pause are refused, three nested foreach loops stop at the budget, a short foreach still runs), bias-targets-6
+     - fixed
+   * - four changes from the mutation draw pass every test: the wiring capacitance on g4 entering with the opposite sign, another weighting of the flicker shares of M3 and M4 in the pair's noise term, two arguments of ``chimatch::bias::simulated`` exchanged, and ``sim::devices`` stopping at the first blank line
+     - a case for each
+     - response-g4-1 and response-g4-2, noisefactor-pair-flicker-1, bias-simulated-2 (the .op of the schematic at tt_27 against the tool's prediction, which tells apart every pair of its figures), sim-devices-1; each case fails on its change, made in a copy of the tool
+     - fixed
+   * - ``chimatch sim`` took its run folder from the bench and corner alone, so two runs of one bench at one corner started at once wrote into one folder and could read each other's log
+     - the run folder names the bench, the corner, the netlist and the process, and ``chimatch sim`` prints it
+     - cli-2.8 (two netlists at once, each with its own output level; on the old folder naming the second run printed the first run's level) and cli-2.9 (one netlist twice at once)
+     - fixed

@@ -162,6 +162,23 @@ test bias-simulated-1 {the .op of a missing netlist fails} -body {
         folder [scratch bias_nonetlist_runs]
 } -returnCodes error -errorCode CHIMATCH -match glob -result {*chimatch_lna.spice*}
 
+# 2 % lies well inside the gaps between the figures: vbn and vbp are 0.11 V apart, and iref is a hundredth of idd
+test bias-simulated-2 {the .op of the schematic at tt_27 runs in its corner folder and gives the predicted figures within 2 %} -body {
+    set folder [scratch bias_simulated]
+    set simulated [chimatch::bias::simulated [file join $root build netlist chimatch_lna.spice] \
+        corners tt_27 folder $folder]
+    set predicted [dict get [chimatch::bias::corners corners tt_27] tt_27]
+    set off {}
+    dict for {name value} $predicted {
+        set run [dict get $simulated tt_27 $name]
+        if {![close_to $run $value 0.02]} {
+            lappend off [format "%s %.4g, predicted %.4g" $name $run $value]
+        }
+    }
+    list [dict keys $simulated] [lsort [dict keys [dict get $simulated tt_27]]] \
+        [file exists [file join $folder tt_27 run_tt_27 ngspice.out]] $off
+} -result {tt_27 {MNP.id MON.id MOP.id MPN.id gm1 gm2 gm34 gm5 idd iref vbn vbp} 1 {}}
+
 # targets and the sizes file
 proc sizes_copy {name text} {
     set path [file join [scratch bias_$name] sizes.tcl]
@@ -191,9 +208,9 @@ test bias-targets-5 {a sizes file without the targets array fails} -body {
     chimatch::bias::targets [sizes_copy no_targets {array set sizes {R1.l 12}}]
 } -returnCodes error -errorCode CHIMATCH -match glob -result {*does not set the array targets}
 
-test bias-targets-6 {a sizes file that never ends is stopped} -body {
-    chimatch::bias::targets [sizes_copy endless {while 1 {set x 1}}]
-} -returnCodes error -errorCode CHIMATCH -match glob -result {*stopped after * commands}
+test bias-targets-6 {a sizes file that could loop without end is refused} -body {
+    chimatch::bias::targets [sizes_copy endless {while 1 {}}]
+} -returnCodes error -errorCode CHIMATCH -match glob -result {*'while' is refused*}
 
 test bias-targets-7 {a target that is not a number fails} -body {
     chimatch::bias::targets [sizes_copy target_nan {array set targets {M2.id nan M4.id 1.5e-3}}]

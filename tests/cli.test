@@ -68,6 +68,45 @@ test cli-2.7 {sim prints the figures, the run time and the device count} -body {
     list $code [regexp {half_v = 9.0+e-01} $output] [regexp {seconds = [0-9.]+} $output] [regexp {devices = 2} $output]
 } -result {0 1 1 1}
 
+# two runs of one bench at one corner, started together from two processes
+proc started_sim {netlist} {
+    set command [list [info nameofexecutable] [file join $::root bin chimatch] sim \
+        [file join $::cases bench_out_level.sp] --netlist [file join $::cases $netlist]]
+    return [open |[concat $command [list 2>@1]] r]
+}
+
+proc finished_sim {channel} {
+    set output [read $channel]
+    if {[catch {close $channel} message]} {
+        error "chimatch sim failed: $output $message"
+    }
+    if {![regexp {(?n)^out_v = (\S+)$} $output -> level]} {
+        error "chimatch sim printed no level: $output"
+    }
+    if {![regexp {(?n)^run folder: (.+)$} $output -> folder]} {
+        set folder {}
+    }
+    return [list $level $folder]
+}
+
+test cli-2.8 {two runs of one bench and corner at once each get their own folder and figures} -body {
+    set half [started_sim level_half.spice]
+    set quarter [started_sim level_quarter.spice]
+    lassign [finished_sim $half] half_level half_folder
+    lassign [finished_sim $quarter] quarter_level quarter_folder
+    list [expr {abs($half_level / 0.9 - 1) < 0.02}] [expr {abs($quarter_level / 0.45 - 1) < 0.02}] \
+        [expr {$half_folder ne $quarter_folder}]
+} -result {1 1 1}
+
+test cli-2.9 {two runs of one bench, corner and netlist at once each get their own folder} -body {
+    set first [started_sim level_half.spice]
+    set second [started_sim level_half.spice]
+    lassign [finished_sim $first] first_level first_folder
+    lassign [finished_sim $second] second_level second_folder
+    list [expr {abs($first_level / 0.9 - 1) < 0.02}] [expr {abs($second_level / 0.9 - 1) < 0.02}] \
+        [expr {$first_folder ne $second_folder}]
+} -result {1 1 1}
+
 test cli-3.1 {no command prints the usage and fails} -body {
     lassign [run_chimatch] code output
     list $code [string match {usage: chimatch command*} $output]

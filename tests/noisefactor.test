@@ -50,6 +50,43 @@ test noisefactor-pair-8 {a text mismatch fails} -body {
     chimatch::noisefactor::cs_pair gamma3 1.0 gm3 0.015 gamma4 1.0 gm4 0.013 {*}[dict replace $matched delta small]
 } -returnCodes error -errorCode CHIMATCH -match glob -result {*delta must be a complex number*}
 
+# flicker of the pair in the predicted noise terms
+
+# every row of one device at one length gets the given gamma and flicker share
+proc with_flicker {noise device length gamma share} {
+    dict for {at bygmid} [dict get $noise $device] {
+        if {abs($at - $length) > 1e-9 * $length} continue
+        dict for {gmid byfrequency} $bygmid {
+            dict for {frequency row} $byfrequency {
+                dict set noise $device $at $gmid $frequency \
+                    [list [expr {(1 + $share) * 1e-22}] [expr {$share * 1e-22}] $gamma]
+            }
+        }
+    }
+    return $noise
+}
+
+test noisefactor-pair-flicker-1 {each device of the pair adds its own flicker share to its own channel noise} -body {
+    set prediction [chimatch::predict::block tt_27]
+    set noise [chimatch::lookup::noise tt_27]
+    # M3 at gamma 1 with a flicker share of 4, M4 at gamma 2 with a share of 1, read at a table frequency
+    foreach {name gamma share} {M3 1.0 4.0 M4 2.0 1.0} {
+        set record [dict get $prediction transistors $name]
+        set noise [with_flicker $noise [dict get $record model] [dict get $record length] $gamma $share]
+    }
+    set values [chimatch::response::values $prediction]
+    set result [chimatch::response::noise_terms $prediction $values $noise 2e8 [chimatch::response::options {}]]
+    set gm3 [dict get $values gm3]
+    set gm4 [dict get $values gm4]
+    set gin [dict get $result gin]
+    lassign [dict get $result delta] re im
+    set kelvin [expr {273.15 + [dict get $prediction temperature]}]
+    set channel [expr {1.0 * $gm3 * (1 + 4.0) + 2.0 * $gm4 * (1 + 1.0)}]
+    set expected [expr {(1 + 50 * $gin) ** 2 / 4 * ((1 + $re) ** 2 + $im ** 2) * $kelvin / 290.0
+        * $channel / (($gm3 + $gm4) ** 2 * 50)}]
+    near [dict get $result terms pair] $expected
+} -result 1
+
 # R3
 
 test noisefactor-r3-1 {matched and cancelled: 1/(R3 G^2 Rs)} -body {

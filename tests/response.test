@@ -169,6 +169,27 @@ test response-sp-4 {more capacitance on d3 lowers S21 at 1.2 GHz} -body {
     expr {$loaded < $base - 0.1}
 } -result 1
 
+# wiring on the gate of M4
+test response-g4-1 {a wire on g4 adds to M4's gate, so the share of in at g4 is C4 / (C4 + gate + wire)} -body {
+    dict with values {}
+    set wire 1e-12
+    set gate4 [expr {$cgs4 + $cgb4 + (1 + [chimatch::response::d3_gain_estimate $values]) * $cgd4}]
+    set nodes [chimatch::response::linear $values 1.2e9 1.0 {} \
+        [chimatch::response::options [list package none extra [list g4 $wire]]]]
+    set share [chimatch::response::div [dict get $nodes g4] [dict get $nodes in] in]
+    list [close_to [lindex $share 0] [expr {$c4 / ($c4 + $gate4 + $wire)}] 1e-9] [expr {abs([lindex $share 1]) < 1e-9}]
+} -result {1 1}
+
+test response-g4-2 {1 pF on g4 lowers S21 at 1.2 GHz by 0.1 to 1 dB} -body {
+    # about 9 % less swing on M4, which gives half of the CS path's drive
+    set base [chimatch::response::db [dict get [chimatch::response::sparameters $values 1.2e9 \
+        [chimatch::response::options {}]] s21]]
+    set loaded [chimatch::response::db [dict get [chimatch::response::sparameters $values 1.2e9 \
+        [chimatch::response::options {extra {g4 1e-12}}]] s21]]
+    set drop [expr {$base - $loaded}]
+    expr {$drop >= 0.1 && $drop <= 1.0 ? "ok" : [format "%+.3f dB" $drop]}
+} -result ok
+
 # options
 foreach {name arguments message} {
     1 {speed 1} {*unknown option speed*}

@@ -123,4 +123,9 @@ test sim-run-3 {an ngspice error fails the run} -body {
     chimatch::sim::run [file join $cases bench_broken.sp] [file join $cases tiny_netlist.spice] tt_27 $folder
 } -returnCodes error -match glob -result {*ngspice*}
 
+# device count
+test sim-devices-1 {blank lines, a comment and a continuation do not end or change the count} -body {
+    chimatch::sim::devices [file join $cases devices_blank_lines.spice]
+} -result 4
+
 cleanupTests

@@ -151,9 +151,38 @@ test sizes-2.17 {an empty array fails} -body {
     chimatch::sizes::load [file join $cases sizes_empty.tcl]
 } -returnCodes error -match glob -result {*: the array sizes is empty}
 
-test sizes-2.18 {a file that never ends is stopped} -body {
+test sizes-2.18 {a while loop is refused} -body {
     chimatch::sizes::load [file join $cases sizes_endless.tcl]
-} -returnCodes error -match glob -result {*sizes_endless.tcl: stopped after * commands}
+} -returnCodes error -match glob -result {*sizes_endless.tcl: a sizes file holds data, and 'while' is refused*}
+
+test sizes-2.18b {a while loop with an empty body fails at once} -body {
+    set start [clock milliseconds]
+    set status [catch {chimatch::sizes::load [file join $cases sizes_empty_loop.tcl]} message]
+    list $status [string match {*sizes_empty_loop.tcl: a sizes file holds data, and 'while' is refused*} $message] \
+        [expr {[clock milliseconds] - $start < 5000}]
+} -result {1 1 1}
+
+test sizes-2.18c {a for loop is refused} -body {
+    chimatch::sizes::load [file join $cases sizes_for_loop.tcl]
+} -returnCodes error -match glob -result {*sizes_for_loop.tcl: a sizes file holds data, and 'for' is refused*}
+
+test sizes-2.18d {a pause is refused} -body {
+    chimatch::sizes::load [file join $cases sizes_after.tcl]
+} -returnCodes error -match glob -result {*sizes_after.tcl: a sizes file holds data, and 'after' is refused*}
+
+test sizes-2.18e {a long finite loop is stopped by the command budget} -body {
+    chimatch::sizes::load [file join $cases sizes_long_loop.tcl]
+} -returnCodes error -match glob -result {*sizes_long_loop.tcl: stopped after * commands or loop turns}
+
+test sizes-2.18f {foreach over a short list still runs} -body {
+    set folder [scratch sizes_foreach]
+    set path [file join $folder sizes.tcl]
+    set handle [open $path w]
+    puts $handle {array set sizes {R1.model res_high_po_5p73}
+foreach device {R1} {set sizes($device.l) 10.0}}
+    close $handle
+    dict get [chimatch::sizes::load $path] R1.l
+} -result 10.0
 
 test sizes-2.19 {a file cannot run programs} -body {
     chimatch::sizes::load [file join $cases sizes_exec.tcl]

@@ -183,13 +183,21 @@ proc ::chimatch::cli::sim {bench args} {
     set options [options $args [dict create corner tt_27 \
         netlist [file join $root build netlist chimatch_lna.spice]]]
     set corner [dict get $options corner]
-    set folder [file join $root build sim [file rootname [file tail $bench]]_$corner]
-    set result [::chimatch::sim::run $bench [dict get $options netlist] $corner $folder]
+    set netlist [dict get $options netlist]
+
+    # two shells may run one bench at one corner at once, so the folder also
+    # names the netlist and this process
+    set name [join [list [file rootname [file tail $bench]] $corner \
+        [file rootname [file tail $netlist]] [pid]] _]
+    set folder [file join $root build sim $name]
+    file delete -force $folder
+    set result [::chimatch::sim::run $bench $netlist $corner $folder]
     dict for {name value} [dict get $result figures] {
         puts "$name = $value"
     }
     puts [format "seconds = %.1f" [dict get $result seconds]]
-    puts "devices = [::chimatch::sim::devices [dict get $options netlist]]"
+    puts "devices = [::chimatch::sim::devices $netlist]"
+    puts "run folder: $folder"
     return 0
 }
 

@@ -18,8 +18,12 @@ namespace eval ::chimatch::sizes {
     variable whole {nf mult}
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
-    # a sizes file is a handful of array sets and loops
+    # a sizes file is a handful of array sets and foreach loops
     variable budget 200000
+
+    # the command budget counts no command that a loop body compiles inline, so
+    # loops that can run without end are refused and foreach counts its turns
+    variable refused {while for lmap time timerate after vwait dict interp}
 }
 
 proc ::chimatch::sizes::default_path {} {
@@ -29,6 +33,7 @@ proc ::chimatch::sizes::default_path {} {
 # one array that the sizes file sets, such as sizes or targets
 proc ::chimatch::sizes::read_array {path name} {
     variable budget
+    variable refused
     if {![file isfile $path]} {
         ::chimatch::fail "sizes file $path not found"
     }
@@ -44,6 +49,12 @@ proc ::chimatch::sizes::read_array {path name} {
     # file system nor loop for ever
     set child [interp create -safe]
     interp limit $child command -value $budget
+    foreach command $refused {
+        interp alias $child $command {} ::chimatch::sizes::refuse $command
+    }
+    interp hide $child foreach
+    interp alias $child foreach {} ::chimatch::sizes::counted_foreach $child
+    variable turns 0
     set status [catch {
         $child eval $script
         if {![$child eval [list array exists $name]]} {
@@ -54,11 +65,41 @@ proc ::chimatch::sizes::read_array {path name} {
     interp delete $child
     if {$status != 0} {
         if {[string match {TCL LIMIT*} [dict get $options -errorcode]]} {
-            ::chimatch::fail "$path: stopped after $budget commands"
+            ::chimatch::fail "$path: stopped after $budget commands or loop turns"
+        }
+        if {[lindex [dict get $options -errorcode] 0] eq "CHIMATCH_REFUSED"} {
+            ::chimatch::fail "$path: $result"
         }
         ::chimatch::fail "$path: Tcl error: $result"
     }
     return $result
+}
+
+# foreach of the sizes file, which counts every turn against the budget before it runs
+proc ::chimatch::sizes::counted_foreach {child args} {
+    variable budget
+    variable turns
+    if {[llength $args] < 3 || [llength $args] % 2 == 0} {
+        return -code error {wrong # args: should be "foreach varList list ?varList list ...? command"}
+    }
+    set most 0
+    foreach {names values} [lrange $args 0 end-1] {
+        if {[llength $names] == 0} {
+            return -code error "foreach varlist is empty"
+        }
+        set count [expr {([llength $values] + [llength $names] - 1) / [llength $names]}]
+        if {$count > $most} {set most $count}
+    }
+    incr turns $most
+    if {$turns > $budget} {
+        return -code error -errorcode {TCL LIMIT COMMANDS} "loops of the sizes file ran past $budget turns"
+    }
+    return [interp invokehidden $child foreach {*}$args]
+}
+
+proc ::chimatch::sizes::refuse {command args} {
+    return -code error -errorcode CHIMATCH_REFUSED \
+        "a sizes file holds data, and '$command' is refused because it can run without end"
 }
 
 proc ::chimatch::sizes::load {{path {}}} {

@@ -1,0 +1,4 @@
+array set sizes {
+    R1.model res_high_po_5p73  R1.l 10.0
+}
+while 1 {}
