@@ -50,16 +50,23 @@ EXTRACTED := build/extracted/chimatch_lna.spice
 # the prediction against the .op and the sp, noise and two-tone benches of the
 # schematic at the corners whose predict rows stand in signoff/pending, so that
 # none goes stale; the extracted block runs the benches at tt_27 and the .op at
-# every corner; the bias cell's spread of gm over the corners last
+# every corner; the runs go side by side, and the bias cell's spread of gm over
+# the corners comes last
+CHECK_RUNS := $(addprefix check-schematic-,$(CHECK_CORNERS)) check-extracted-tt_27 \
+	$(addprefix check-dc-,ss_80 ff_m20 $(DC_CORNERS))
+
 check: build/tables/done build/netlist/chimatch_lna.spice $(EXTRACTED)
-	for corner in $(CHECK_CORNERS); do \
-	    tclsh bin/chimatch check --corner $$corner || exit 1; \
-	done
-	tclsh bin/chimatch check --corner tt_27 --netlist $(EXTRACTED)
-	for corner in ss_80 ff_m20 $(DC_CORNERS); do \
-	    tclsh bin/chimatch check --corner $$corner --netlist $(EXTRACTED) --dc-only || exit 1; \
-	done
+	$(MAKE) -j$(JOBS) --output-sync=target $(CHECK_RUNS)
 	tclsh bin/chimatch bias --netlist $(EXTRACTED)
+
+check-schematic-%:
+	tclsh bin/chimatch check --corner $*
+
+check-extracted-tt_27:
+	tclsh bin/chimatch check --corner tt_27 --netlist $(EXTRACTED)
+
+check-dc-%:
+	tclsh bin/chimatch check --corner $* --netlist $(EXTRACTED) --dc-only
 
 # S21 of the sp bench's .sp and .ac analyses at every corner of the last sign-off run
 crosscheck:
@@ -68,8 +75,8 @@ crosscheck:
 bench-time: build/extracted/chimatch_lna.spice
 	tclsh bin/chimatch sim benches/twotone.sp --netlist build/extracted/chimatch_lna.spice --corner tt_27
 
-# the tests read the device tables and the schematic netlist
-test: build/tables/done build/netlist/chimatch_lna.spice
+# the tests read the device tables, the schematic netlist and the extracted block
+test: build/tables/done build/netlist/chimatch_lna.spice $(EXTRACTED)
 	tclsh tests/all.tcl
 
 signoff: all

@@ -40,12 +40,16 @@ Benches
      - .op
      - idd_ma, and the bias levels core_drop_mv (across the core resistor), vbn_v, vbp_v, sink_drop_mv (across R12), in_v and out_v
      - 4.7
+   * - twotone
+     - two transients, tones at 1.0 and 1.01 GHz at -45 and then -40 dBm each, 30 ns settle and a 100 ns window at a 2 ps maximum step, Fourier sums at the tone and at 0.99 GHz
+     - iip3_dbm, iip3_slope_dbm, im3_slope, fund_slope, and the powers of each level
+     - 615, both levels
    * - startup
      - .op, then a 1 us ramp, a 10 ms ramp, a supply dropout and a release from the zero-current state
      - started, and each run's flag and deviations (sizing manual, constant-gm bias cell)
      - 38.9
 
-The run times are those of ``tclsh bin/chimatch sim benches/NAME.sp --corner tt_27 --netlist build/extracted/chimatch_lna.spice`` on this 8-core machine, one run after the other, each on one thread.
+The run times are those of ``tclsh bin/chimatch sim benches/NAME.sp --corner tt_27 --netlist build/extracted/chimatch_lna.spice`` on this 8-core machine, one run after the other, each on one thread. The two-tone time is that of the sign-off run that made the cross-check table below (615 s from the deck to the last line of spec/twotone/tt_27/run.log), with the seven corners and the other benches sharing the eight cores. The transient takes exactly 65,015 time points a level, the least that 130 ns at 2 ps allows, so its time is set by the 217 kit devices of the extracted block, which writes every finger as a device. It misses the 90 s a run that the plan sets for the extracted block.
 
 Figures
 -------
@@ -69,6 +73,12 @@ Figures
      - greatest NF less NF without the noise of the bias network, from 0.1 to 1.2 GHz (sizing manual, bias network noise)
    * - idd_ma
      - current drawn from the board's supply at the operating point
+   * - iip3_dbm
+     - -40 dBm plus half the difference between the powers of the 1.0 GHz tone and of the 0.99 GHz product into the 50 ohm load, at -40 dBm per tone
+   * - fund_slope, im3_slope
+     - change of the tone's and of the product's output power over the 5 dB from -45 to -40 dBm per tone, in dB per dB
+   * - iip3_slope_dbm
+     - input level where the lines through both levels' tone and product powers, at their measured slopes, cross
 
 Under the spec rows of signoff/lna.limits.toml, s11_max_db and s22_max_db are negative by nature, so the sp bench lists them in ``as_printed``.
 
@@ -76,6 +86,98 @@ The S21 cross-check
 -------------------
 
 ``make crosscheck`` (``tclsh bin/chimatch crosscheck``) reads build/signoff/lna/report.json of the last sign-off run and, since the report keeps only the worst value of each row, the run log of the sp bench at each corner beside it. It holds s21_min_db from .sp against s21_ac_min_db from .ac within 0.1 dB at every corner, and fails on a miss, on a missing report, run log or figure, and on a number it cannot read. CI runs it after ``signoff run``. It also fails on a run log newer than the report, which belongs to a later run. Note that .sp and .ac solve the same linear circuit, so the two figures agree to about 1e-9 dB and the check guards the bench's wiring rather than the analysis. tests/flatness.test holds s21_flatness_db and s21_min_db of the sp bench against a second deck (tests/cases/flatness_ac.sp) that writes the package out element by element and runs its own .ac, within 0.05 dB, at tt_27 on the schematic. Its run gave 1.0539 dB of flatness and a least S21 of 15.3605 dB (at 0.1 GHz) from both.
+
+The IIP3 cross-check
+--------------------
+
+``make crosscheck`` also reads the two-tone bench's run log at every corner (spec/twotone/CORNER/run.log beside the report) and holds iip3_dbm against iip3_slope_dbm within 0.5 dB and im3_slope against 3 within 0.2. Both hold at every corner of the sign-off run below, so the intercept read at -40 dBm per tone is that of a third-order product.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - iip3_dbm
+     - iip3_slope_dbm
+     - difference (dB)
+     - im3_slope
+     - fund_slope
+   * - tt_27
+     - -16.78
+     - -16.78
+     - -0.01
+     - 2.986
+     - 0.986
+   * - ss_80
+     - -16.57
+     - -16.56
+     - -0.01
+     - 2.986
+     - 0.987
+   * - ff_m20
+     - -15.90
+     - -16.03
+     - +0.12
+     - 2.999
+     - 0.988
+   * - sf_m20
+     - -18.38
+     - -18.16
+     - -0.21
+     - 2.959
+     - 0.979
+   * - sf_80
+     - -14.95
+     - -15.02
+     - +0.07
+     - 2.997
+     - 0.991
+   * - fs_m20
+     - -18.78
+     - -18.61
+     - -0.17
+     - 2.961
+     - 0.977
+   * - fs_80
+     - -15.39
+     - -15.55
+     - +0.17
+     - 3.005
+     - 0.991
+
+tests/twotone.test holds the bench against a stand-in block with a memoryless cubic (4 v(in) + 500 v(in)^3 behind 50 ohm, tests/cases/twotone_cubic.spice). A direct Fourier sum in Tcl over the written window of v(out_board) gives the tone and product powers within 0.05 dB of the bench's, and the cubic's own ratio of product to tone, taken from the tone amplitudes at ``in``, gives fund_dbm - im3_dbm and iip3_dbm within 0.1 dB. On the cubic, fund_slope lies within 0.01 of 1, im3_slope within 0.02 of 3, and iip3_slope_dbm within 0.1 dB of iip3_dbm. A copy of the bench that reads the 1.01 GHz tone as the product, and one that leaves the factor 2 out of the power, each fail the cases. The first form of the window, (t ge 30e-9) & (t lt 130e-9), dropped the point at 30 ns, which ``linearize`` places 5.5e-21 s early, so the window held 49,999 points and the tone leaked into the product's sum. On the cubic that read im3_dbm 0.28 dB high at -40 dBm and 0.86 dB high at -45 dBm, and im3_slope as 2.884. The window now has its edges between grid points.
+
+Faults on Cx
+------------
+
+tests/faults/cx_short.patch shorts CX inside the active inductor cell. The schematic labels x as vdd, and the layout adds a met4 strap with a via3 on each end from the x trunk to the vdd trunk, so the patched block passes DRC and LVS. M7 and M10 then lose their gate drive and the gyrator stops. The sp bench on the patched extracted block (``tclsh bin/chimatch sim benches/sp.sp --corner C --netlist build/extracted/chimatch_lna.spice`` in a patched copy) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - least S21, clean / shorted (dB)
+     - S21 at 0.1 GHz, clean / shorted (dB)
+     - S21 at 1.2 GHz, clean / shorted (dB)
+     - flatness, clean / shorted (dB)
+   * - tt_27
+     - 15.50 / 15.46
+     - 15.50 / 22.15
+     - 16.29 / 15.46
+     - 1.41 / 6.69
+   * - ss_80
+     - 15.71 / 15.13
+     - 15.71 / 23.20
+     - 16.29 / 15.13
+     - 1.55 / 8.07
+   * - ff_m20
+     - 15.45 / 16.15
+     - 15.45 / 20.35
+     - 16.35 / 16.15
+     - 1.14 / 4.20
+
+The short lowers S21 at 1.2 GHz by 0.2 to 1.2 dB and raises it at 0.1 GHz by 4.9 to 7.5 dB, so the least S21 stays above 12 dB and the fault cx_short on spec:s21 is not caught. It stands in signoff/pending as lna:faults:cx_short, and the design is not changed to catch it.
+
+The fault cx_short_flatness binds the same patch to the S21 flatness. The project's own stretch row s21_flatness of signoff/lna.toml prints sp.s21_flatness_db at every corner, and a ``[[goal]]`` holds it below 2.2 dB. The bound is the tool's greatest predicted flatness over tt_27, ss_80 and ff_m20 (0.66 dB at ss_80, from the response procedures with the extracted wiring over the bench's 111 points), plus the project's margin of 1.5 dB. The margin covers the prediction's shortfall against the clean extracted block, whose flatness runs from 1.14 to 1.55 dB at those corners, because the prediction puts the mid-band peak of S21 about 0.9 dB low. ``signoff`` takes no goal as the target of a fault, so the fault runs tests/flatgoal.test on its patched copy, which holds the sp bench's flatness on the extracted block at tt_27 against the same goal and fails with 6.69 dB against 2.2 dB.
 
 Two-tone at two levels
 ----------------------
@@ -213,4 +315,4 @@ The table is build/signoff/lna/spec/values.csv of ``signoff run signoff/lna.toml
      - 5.621
      - 1
 
-S21, S11, K and the supply current meet their rows at every corner, and start-up holds. NF misses 4.5 dB at every corner, from 4.65 dB at ff_m20 to 6.43 dB at ss_80, and the 30 mismatch samples at tt_27 lie from 5.30 to 5.82 dB (mean 5.54 dB). Both stand in signoff/pending as lna:spec:nf and lna:spec:nf_mismatch. IIP3 waits for the two-tone sign-off bench.
+S21, S11, K and the supply current meet their rows at every corner, and start-up holds. NF misses 4.5 dB at every corner, from 4.65 dB at ff_m20 to 6.43 dB at ss_80, and the 30 mismatch samples at tt_27 lie from 5.30 to 5.82 dB (mean 5.54 dB). Both stand in signoff/pending as lna:spec:nf and lna:spec:nf_mismatch. IIP3 misses -8 dBm at every corner, from -14.95 dBm at sf_80 to -18.78 dBm at fs_m20, and stands in signoff/pending as lna:spec:iip3.

@@ -34,8 +34,8 @@ Review of the plan
      - shorting Cx moves S21 at 1.2 GHz by 0.7 to 2 dB only, so spec:s21 still passes
      - high
      - second fault entry cx_short_flatness against an S21 flatness goal, Cx inside the active inductor cell
-     - fault entries cx_short and cx_short_flatness (step 7)
-     - open, Cx is inside the active_inductor cell since step 1
+     - fault entries cx_short and cx_short_flatness (step 7); cx_short_flatness runs tests/flatgoal.test on its patched copy, because ``signoff`` takes no goal as the target of a fault
+     - open as the review expected. On the patched extracted block the sp bench gives least S21 of 15.46, 15.13 and 16.15 dB at tt_27, ss_80 and ff_m20, and S21 at 1.2 GHz falls by 0.83, 1.16 and 0.20 dB, so cx_short is not caught and stands as lna:faults:cx_short. The flatness rises from 1.41 to 6.69 dB at tt_27 against the goal of 2.2 dB, and cx_short_flatness is caught (bench manual, Faults on Cx)
    * - 4
      - the NF budget left out the residual of uncancelled noise at 1.2 GHz
      - medium
@@ -70,8 +70,8 @@ Review of the plan
      - extracted two-tone runs with a many-unit decoupling array take 36 minutes of CI
      - medium
      - ten or fewer decoupling devices, short two-tone deck, 90 s a run, CI within 45 minutes on two cores
-     - extracted two-tone run time in doc/first_cut.rst (step 1), CI log
-     - open, first timing recorded
+     - extracted two-tone run time in doc/first_cut.rst (step 1), the bench manual, CI log
+     - open. The sign-off two-tone bench runs two levels of 65,015 time points each, the least that the deck allows, and took 615 s on the extracted block at tt_27 with the other corners sharing the machine, far over 90 s a run, because the extraction writes each of the 217 fingers as a device. CI runs its seven corners side by side on the eight cores of this machine
    * - 10
      - the S21 budget left out the follower's body effect
      - low
@@ -271,7 +271,7 @@ The third work orders were reviewed against the plan and ``signoff help``. The f
 Review of the tool
 ------------------
 
-The tool's own code was read for hangs and races, and a seeded mutation draw was run over its newer parts. Each finding below came with the case that shows it.
+The tool's own code was read for hangs and races, a seeded mutation draw was run over its newer parts, and the two-tone bench was held against a hand check. Each finding below came with the case that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -292,4 +292,8 @@ The tool's own code was read for hangs and races, and a seeded mutation draw was
    * - ``chimatch sim`` took its run folder from the bench and corner alone, so two runs of one bench at one corner started at once wrote into one folder and could read each other's log
      - the run folder names the bench, the corner, the netlist and the process, and ``chimatch sim`` prints it
      - cli-2.8 (two netlists at once, each with its own output level; on the old folder naming the second run printed the first run's level) and cli-2.9 (one netlist twice at once)
+     - fixed
+   * - the two-tone bench's window, (t ge 30e-9) & (t lt 130e-9), dropped the point at 30 ns, which ``linearize`` places 5.5e-21 s early, so it held 49,999 points and the 1.0 GHz tone leaked into the product's sum (on a memoryless cubic, im3_dbm 0.28 dB high at -40 dBm, 0.86 dB high at -45 dBm, and im3_slope 2.884)
+     - the window's edges sit between grid points (29.999 and 129.999 ns)
+     - tests/twotone.test (a Fourier sum in Tcl over the written window, and the cubic's own products)
      - fixed

@@ -561,25 +561,27 @@ The two-tone case in tests/split.test runs the schematic netlist at tt_27 with t
      - output stage AIP3
    * - 0.7 times equation 22
      - 1.356 um
-     - 2.016
-     - 5.608
+     - 2.011
+     - 5.613
      - 0.33
-     - -13.60 dBm
-     - -5.55 dBm
+     - -13.64 dBm
+     - -5.56 dBm
    * - equation 22
      - 2.868 um
-     - 3.046
-     - 5.597
+     - 3.041
+     - 5.602
      - 0.50
-     - -13.26 dBm
-     - -5.26 dBm
+     - -13.30 dBm
+     - -5.27 dBm
    * - 1.4 times equation 22
      - 4.883 um
-     - 4.279
-     - 5.579
+     - 4.273
+     - 5.584
      - 0.71
-     - -12.90 dBm
-     - -4.82 dBm
+     - -12.94 dBm
+     - -4.83 dBm
+
+The figures come from the run after the case's window was moved to edges between grid points, as the sign-off two-tone bench's was (bench manual, The IIP3 cross-check). The window that dropped the point at 30 ns gave each IIP3 0.04 dB higher.
 
 IIP3 does not peak at the split of equation 22 and rises by 0.7 dB towards the cancelling split. The expansion of equation 19 predicts the same direction at this block, because K5 and K6 are both negative and no real split cancels the third-order terms. The case that asserts a peak at the split, ``split-twotone-2``, fails and is kept on the pending list. The block's IIP3 lies about 8 dB below the output stage's own, so it is set before the output stage.
 
@@ -1135,7 +1137,7 @@ The check finds each simulated transistor's design name through the schematic. A
 
 Unless ``--dc-only`` is given, the check also runs benches/sp.sp, benches/noise.sp and benches/twotone.sp on the same netlist, at the same time as the .op and one thread each. IIP3 is the deck's tone level plus half the difference between the fundamental and IM3 at the board's load. The least Rollett K from 0.05 to 6 GHz is printed beside these rows without a prediction. On an extracted netlist the small-signal prediction takes that netlist's wiring capacitance. A check with ``--dc-only`` fails on a listed bench figure of its corner and view, because it cannot hold it.
 
-A figure that misses must stand in signoff/pending as predict:CORNER:VIEW:FIGURE, with VIEW schematic or extracted (for example predict:tt_27:schematic:M1.id), and ``check`` shows it as listed. It exits with 1 when a miss is not listed, when a listed figure holds, and when a listed figure is no longer checked, so the list stays true in both directions. CI runs ``make check``, which checks tt_27, ss_80 and ff_m20 on the schematic and tt_27 on the extracted block with the benches, and ss_80 and ff_m20 on the extracted block at DC only, so that every listed row is held in every landing.
+A figure that misses must stand in signoff/pending as predict:CORNER:VIEW:FIGURE, with VIEW schematic or extracted (for example predict:tt_27:schematic:M1.id), and ``check`` shows it as listed. It exits with 1 when a miss is not listed, when a listed figure holds, and when a listed figure is no longer checked, so the list stays true in both directions. CI runs ``make check``, which checks tt_27, ss_80 and ff_m20 on the schematic and tt_27 on the extracted block with the benches, and the other six corners on the extracted block at DC only, all side by side, so that every listed row is held in every landing. The check reads IIP3 from the upper level (-40 dBm per tone) of the two-tone bench.
 
 The six runs below describe the first cut with its simple bias cell (RREFN into the diode MREFN, RREFP under the diode MREFP), before the constant-gm cell replaced it. The runs with the constant-gm cell are summed up in the chapter on that cell. The six runs were made with ``tclsh bin/chimatch check --corner C`` and ``tclsh bin/chimatch check --corner C --netlist build/extracted/chimatch_lna.spice`` on the tables, netlists and layout of the commit that adds this chapter. Each entry is the difference from the .op, relative for currents and gm and in mV for nets. An entry marked listed misses its tolerance and stands on the pending list.
 

@@ -8,6 +8,12 @@ proc sp_log {sp ac {fixture run_log.txt}} {
     string map [list @sp@ $sp @ac@ $ac] [read_file [file join $::fixtures $fixture]]
 }
 
+# a twotone run log with the two intercepts and the IM3 slope filled in
+proc twotone_log {iip3 iip3_slope im3_slope {fixture twotone_log.txt}} {
+    string map [list @iip3@ $iip3 @iip3_slope@ $iip3_slope @im3_slope@ $im3_slope] \
+        [read_file [file join $::fixtures $fixture]]
+}
+
 proc write_file {path text} {
     file mkdir [file dirname $path]
     set handle [open $path w]
@@ -15,17 +21,21 @@ proc write_file {path text} {
     close $handle
 }
 
-# a sign-off folder with a report and an sp run log for each corner, taken
-# from logs where it names the corner (an empty text leaves the log out)
-proc signoff_folder {name {logs {}} {report report.json}} {
+# a sign-off folder with a report and an sp and a twotone run log for each
+# corner, taken from sp and twotone where they name the corner (an empty text
+# leaves the log out)
+proc signoff_folder {name {sp {}} {twotone {}} {report report.json}} {
     set folder [scratch crosscheck-$name]
-    foreach corner $::corners {
-        set text [sp_log 1.5497232325e+01 1.5497232325e+01]
-        if {[dict exists $logs $corner]} {
-            set text [dict get $logs $corner]
-        }
-        if {$text ne {}} {
-            write_file [file join $folder spec sp $corner run.log] $text
+    set passing [dict create sp [sp_log 1.5497232325e+01 1.5497232325e+01] twotone [twotone_log -16.7912 -16.802 2.983]]
+    foreach bench {sp twotone} {
+        foreach corner $::corners {
+            set text [dict get $passing $bench]
+            if {[dict exists [set $bench] $corner]} {
+                set text [dict get [set $bench] $corner]
+            }
+            if {$text ne {}} {
+                write_file [file join $folder spec $bench $corner run.log] $text
+            }
         }
     }
 
@@ -35,8 +45,15 @@ proc signoff_folder {name {logs {}} {report report.json}} {
     return $path
 }
 
-proc states {result} {
-    lmap row [dict get $result s21 rows] {list [lindex $row 0] [lindex $row 4]}
+proc states {result {pair s21}} {
+    lmap row [dict get $result $pair rows] {list [lindex $row 0] [lindex $row 4]}
+}
+
+# the worst line of one pair in the summary
+proc worst_line {result pair} {
+    set lines [split [chimatch::crosscheck::summary $result] \n]
+    set header [lsearch -glob $lines "*: [dict get $result $pair figure] against *"]
+    lindex $lines [expr {$header + [llength [dict get $result $pair rows]] + 1}]
 }
 
 # the bound of 0.1 dB
@@ -84,6 +101,55 @@ test crosscheck-worst-3 {no rows fail} -body {
     chimatch::crosscheck::worst {}
 } -returnCodes error -errorCode CHIMATCH -result {crosscheck: no row to judge}
 
+# the bound of 0.5 dB between the two intercepts
+test crosscheck-iip3-1 {iip3_dbm above iip3_slope_dbm by 0.51 dB misses that corner, by 0.49 dB holds} -body {
+    set report [signoff_folder iip3-above {} [dict create \
+        ss_80 [twotone_log -16.29 -16.8 2.983] fs_80 [twotone_log -16.31 -16.8 2.983]]]
+    states [chimatch::crosscheck::run $report] iip3
+} -result {{tt_27 1} {ss_80 0} {ff_m20 1} {sf_m20 1} {sf_80 1} {fs_m20 1} {fs_80 1}}
+
+test crosscheck-iip3-2 {iip3_dbm below iip3_slope_dbm by 0.51 dB misses that corner, by 0.49 dB holds} -body {
+    set report [signoff_folder iip3-below {} [dict create \
+        ff_m20 [twotone_log -17.31 -16.8 2.983] sf_80 [twotone_log -17.29 -16.8 2.983]]]
+    states [chimatch::crosscheck::run $report] iip3
+} -result {{tt_27 1} {ss_80 1} {ff_m20 0} {sf_m20 1} {sf_80 1} {fs_m20 1} {fs_80 1}}
+
+test crosscheck-iip3-3 {the larger of two misses is the worst, whichever corner comes first} -body {
+    set second [signoff_folder iip3-worst-second {} [dict create \
+        tt_27 [twotone_log -16.2 -16.8 2.983] ss_80 [twotone_log -17.6 -16.8 2.983]]]
+    set first [signoff_folder iip3-worst-first {} [dict create \
+        tt_27 [twotone_log -17.6 -16.8 2.983] ss_80 [twotone_log -16.2 -16.8 2.983]]]
+    lmap report [list $second $first] {worst_line [chimatch::crosscheck::run $report] iip3}
+} -result {{  worst -0.8000 dB at ss_80, 5 of 7 corners held} {  worst -0.8000 dB at tt_27, 5 of 7 corners held}}
+
+# the bound of 0.2 about an IM3 slope of 3
+test crosscheck-slope-1 {an IM3 slope of 3.21 misses that corner, of 3.19 holds} -body {
+    set report [signoff_folder slope-above {} [dict create \
+        ss_80 [twotone_log -16.8 -16.8 3.21] fs_80 [twotone_log -16.8 -16.8 3.19]]]
+    states [chimatch::crosscheck::run $report] im3_slope
+} -result {{tt_27 1} {ss_80 0} {ff_m20 1} {sf_m20 1} {sf_80 1} {fs_m20 1} {fs_80 1}}
+
+test crosscheck-slope-2 {an IM3 slope of 2.79 misses that corner, of 2.81 holds} -body {
+    set report [signoff_folder slope-below {} [dict create \
+        ff_m20 [twotone_log -16.8 -16.8 2.79] sf_80 [twotone_log -16.8 -16.8 2.81]]]
+    states [chimatch::crosscheck::run $report] im3_slope
+} -result {{tt_27 1} {ss_80 1} {ff_m20 0} {sf_m20 1} {sf_80 1} {fs_m20 1} {fs_80 1}}
+
+test crosscheck-slope-3 {a slope row carries the slope, the constant and their signed difference} -body {
+    set report [signoff_folder slope-row {} [dict create ff_m20 [twotone_log -16.8 -16.8 2.79]]]
+    set row [lindex [dict get [chimatch::crosscheck::run $report] im3_slope rows] 2]
+    lassign $row corner slope constant difference held
+    list $corner $slope $constant [format %.4f $difference] $held
+} -result {ff_m20 2.79 3.0 -0.2100 0}
+
+test crosscheck-slope-4 {the larger of two slope misses is the worst, whichever corner comes first} -body {
+    set second [signoff_folder slope-worst-second {} [dict create \
+        tt_27 [twotone_log -16.8 -16.8 3.25] ff_m20 [twotone_log -16.8 -16.8 2.7]]]
+    set first [signoff_folder slope-worst-first {} [dict create \
+        tt_27 [twotone_log -16.8 -16.8 2.7] ff_m20 [twotone_log -16.8 -16.8 3.25]]]
+    lmap report [list $second $first] {worst_line [chimatch::crosscheck::run $report] im3_slope}
+} -result {{  worst -0.3000 at ff_m20, 5 of 7 corners held} {  worst -0.3000 at tt_27, 5 of 7 corners held}}
+
 # the report
 test crosscheck-report-1 {a missing report fails} -body {
     set folder [scratch crosscheck-no-report]
@@ -91,19 +157,19 @@ test crosscheck-report-1 {a missing report fails} -body {
 } -returnCodes error -errorCode CHIMATCH -match glob -result {crosscheck: the sign-off report */report.json is missing}
 
 test crosscheck-report-2 {a report cut short is not JSON and fails} -body {
-    chimatch::crosscheck::run [signoff_folder cut {} report_garbled.json]
+    chimatch::crosscheck::run [signoff_folder cut {} {} report_garbled.json]
 } -returnCodes error -errorCode CHIMATCH -match glob -result {crosscheck: */report.json is not a JSON object}
 
 test crosscheck-report-3 {a report with text after its object fails} -body {
-    chimatch::crosscheck::run [signoff_folder trailing {} report_trailing.json]
+    chimatch::crosscheck::run [signoff_folder trailing {} {} report_trailing.json]
 } -returnCodes error -errorCode CHIMATCH -match glob -result {crosscheck: */report.json is not a JSON object}
 
-test crosscheck-report-4 {a report without checks.spec fails, although the run logs are in place} -body {
-    chimatch::crosscheck::run [signoff_folder no-spec {} report_no_spec.json]
+test crosscheck-report-4 {a report without checks.spec fails, although the sp and twotone run logs are in place} -body {
+    chimatch::crosscheck::run [signoff_folder no-spec {} {} report_no_spec.json]
 } -returnCodes error -errorCode CHIMATCH -match glob -result {crosscheck: */report.json holds no spec check (checks.spec)}
 
 test crosscheck-report-5 {a spec check that could not run fails} -body {
-    chimatch::crosscheck::run [signoff_folder spec-error {} report_spec_error.json]
+    chimatch::crosscheck::run [signoff_folder spec-error {} {} report_spec_error.json]
 } -returnCodes error -errorCode CHIMATCH -match glob -result {crosscheck: the spec check of */report.json could not run: there is no \[\[bench\]\] named sp}
 
 # the run logs
@@ -134,13 +200,62 @@ test crosscheck-log-5 {a run log newer than the report fails} -body {
     chimatch::crosscheck::run $report
 } -returnCodes error -errorCode CHIMATCH -match glob -result {crosscheck: */spec/sp/ff_m20/run.log is newer than */report.json, so it is not part of that sign-off run}
 
+test crosscheck-log-6 {signoff's folder of a corner has its odd characters made underscores} -body {
+    chimatch::crosscheck::log /signoff twotone {tt 27/x=1}
+} -result /signoff/twotone/tt_27_x_1/run.log
+
+# the twotone run logs
+proc garbled_twotone {figure} {
+    lmap value {nan 1.2.3 -16.8dBm -inf {}} {
+        set values [dict create iip3_dbm -16.8 iip3_slope_dbm -16.8 im3_slope 3.0]
+        dict set values $figure $value
+        set report [signoff_folder garbled-twotone {} [dict create sf_m20 [twotone_log {*}[dict values $values]]]]
+        catch {chimatch::crosscheck::run $report} message options
+        list [dict get $options -errorcode] [regsub "^crosscheck: $figure in \\S+/twotone/sf_m20/run.log " $message {}]
+    }
+}
+
+test crosscheck-twotone-1 {a missing twotone run log fails} -body {
+    chimatch::crosscheck::run [signoff_folder no-twotone {} [dict create fs_m20 {}]]
+} -returnCodes error -errorCode CHIMATCH -match glob -result {crosscheck: the run log */spec/twotone/fs_m20/run.log is missing}
+
+test crosscheck-twotone-2 {a twotone log without iip3_slope_dbm fails} -body {
+    chimatch::crosscheck::run [signoff_folder no-iip3-slope {} [dict create \
+        ss_80 [twotone_log -16.8 -16.8 3.0 twotone_no_slope.txt]]]
+} -returnCodes error -errorCode CHIMATCH -match glob -result {crosscheck: */spec/twotone/ss_80/run.log prints no iip3_slope_dbm}
+
+test crosscheck-twotone-3 {a twotone log without im3_slope fails} -body {
+    set text [regsub -line {^im3_slope = .*\n} [twotone_log -16.8 -16.8 3.0] {}]
+    chimatch::crosscheck::run [signoff_folder no-im3-slope {} [dict create tt_27 $text]]
+} -returnCodes error -errorCode CHIMATCH -match glob -result {crosscheck: */spec/twotone/tt_27/run.log prints no im3_slope}
+
+test crosscheck-twotone-4 {a garbled iip3_dbm fails} -body {
+    garbled_twotone iip3_dbm
+} -result {{CHIMATCH {is not a finite number ('nan')}} {CHIMATCH {is not a finite number ('1.2.3')}} {CHIMATCH {is not a finite number ('-16.8dBm')}} {CHIMATCH {is not a finite number ('-inf')}} {CHIMATCH {is not a finite number ('')}}}
+
+test crosscheck-twotone-5 {a garbled iip3_slope_dbm fails} -body {
+    garbled_twotone iip3_slope_dbm
+} -result {{CHIMATCH {is not a finite number ('nan')}} {CHIMATCH {is not a finite number ('1.2.3')}} {CHIMATCH {is not a finite number ('-16.8dBm')}} {CHIMATCH {is not a finite number ('-inf')}} {CHIMATCH {is not a finite number ('')}}}
+
+test crosscheck-twotone-6 {a garbled im3_slope fails} -body {
+    garbled_twotone im3_slope
+} -result {{CHIMATCH {is not a finite number ('nan')}} {CHIMATCH {is not a finite number ('1.2.3')}} {CHIMATCH {is not a finite number ('-16.8dBm')}} {CHIMATCH {is not a finite number ('-inf')}} {CHIMATCH {is not a finite number ('')}}}
+
+test crosscheck-twotone-7 {a twotone log newer than the report fails} -body {
+    set report [signoff_folder newer-twotone]
+    set log [file join [file dirname $report] spec twotone sf_80 run.log]
+    file mtime $log [expr {[file mtime $report] + 60}]
+    chimatch::crosscheck::run $report
+} -returnCodes error -errorCode CHIMATCH -match glob -result {crosscheck: */spec/twotone/sf_80/run.log is newer than */report.json, so it is not part of that sign-off run}
+
 # command line
-test crosscheck-cli-1 {crosscheck prints a line for every corner and the worst, and passes} -body {
-    set report [signoff_folder cli-pass [dict create sf_m20 [sp_log 15.3544 15.4]]]
+test crosscheck-cli-1 {crosscheck prints a line for every pair at every corner and the worst, and passes} -body {
+    set report [signoff_folder cli-pass [dict create sf_m20 [sp_log 15.3544 15.4]] [dict create \
+        ff_m20 [twotone_log -16.5 -16.8 2.983] sf_m20 [twotone_log -16.8 -16.8 3.1]]]
     lassign [run_chimatch crosscheck --report $report] status output
     set lines [split $output \n]
-    list $status [llength $lines] [lindex $lines 4] [lindex $lines end]
-} -result {0 9 {  sf_m20     15.3544   15.4000   -0.0456 dB  held} {  worst -0.0456 dB at sf_m20, 7 of 7 corners held}}
+    list $status [llength $lines] {*}[lmap index {4 8 9 12 17 18 22 end} {lindex $lines $index}]
+} -result {0 27 {  sf_m20     15.3544   15.4000   -0.0456 dB  held} {  worst -0.0456 dB at sf_m20, 7 of 7 corners held} {twotone: iip3_dbm against iip3_slope_dbm, within 0.5 dB} {  ff_m20    -16.5000  -16.8000   +0.3000 dB  held} {  worst +0.3000 dB at ff_m20, 7 of 7 corners held} {twotone: im3_slope against 3, within 0.2} {  sf_m20      3.1000    3.0000   +0.1000  held} {  worst +0.1000 at sf_m20, 7 of 7 corners held}}
 
 test crosscheck-cli-2 {crosscheck exits with 1 when a corner misses} -body {
     set report [signoff_folder cli-miss [dict create fs_80 [sp_log 15.7 15.5]]]
@@ -159,5 +274,13 @@ test crosscheck-cli-4 {crosscheck with an unknown option is a bad call} -body {
 test crosscheck-cli-5 {the report is that of the project's sign-off run unless named} -body {
     chimatch::crosscheck::default_report
 } -result [file join $root build signoff lna report.json]
+
+test crosscheck-cli-6 {crosscheck exits with 1 when a twotone row misses, naming every pair and corner} -body {
+    set report [signoff_folder cli-miss-twotone {} [dict create \
+        tt_27 [twotone_log -16.8 -16.8 2.7] ss_80 [twotone_log -16.2 -16.8 2.983] fs_80 [twotone_log -16.8 -16.8 3.3]]]
+    lassign [run_chimatch crosscheck --report $report] status output
+    set lines [split $output \n]
+    list $status {*}[lmap index {11 19 25 end} {lindex $lines $index}]
+} -result {1 {  ss_80     -16.2000  -16.8000   +0.6000 dB  missed} {  tt_27       2.7000    3.0000   -0.3000  missed} {  fs_80       3.3000    3.0000   +0.3000  missed} {chimatch: crosscheck: missed by iip3 at ss_80; im3_slope at tt_27, fs_80}}
 
 cleanupTests

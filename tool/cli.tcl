@@ -18,8 +18,10 @@ commands:
                       rows of signoff/pending; --dc-only leaves out the benches
   crosscheck ?--report file?
                       S21 of the sp bench's .sp analysis against its .ac analysis,
-                      within 0.1 dB at every corner, from the run logs beside the
-                      sign-off report (default build/signoff/lna/report.json)
+                      within 0.1 dB, and the twotone bench's IIP3 at -40 dBm against
+                      that of its measured slopes, within 0.5 dB, and its IM3 slope
+                      against 3, within 0.2, at every corner, from the run logs
+                      beside the sign-off report (default build/signoff/lna/report.json)
   bias ?--write? ?--netlist file?
                       sizes the constant-gm cell for the branch currents in the
                       sizes file's targets (--write puts them into it), and prints

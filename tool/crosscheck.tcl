@@ -1,8 +1,10 @@
 namespace eval ::chimatch::crosscheck {
-    # a figure of a bench held against another figure of the same run log at
-    # every corner of the limits file, within a bound
+    # a figure of a bench held at every corner of the limits file, within a
+    # bound, against another figure of the same run log or against a number
     variable pairs {
         s21 {bench sp figure s21_min_db against s21_ac_min_db within 0.1 unit dB}
+        iip3 {bench twotone figure iip3_dbm against iip3_slope_dbm within 0.5 unit dB}
+        im3_slope {bench twotone figure im3_slope against 3 within 0.2 unit {}}
     }
 
     variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
@@ -53,6 +55,12 @@ proc ::chimatch::crosscheck::report {path} {
     return $report
 }
 
+# signoff names the folder of a run after its corner, with every character
+# other than a word character, dot, plus or minus made an underscore
+proc ::chimatch::crosscheck::log {folder bench corner} {
+    return [file join $folder $bench [regsub -all {[^\w.+-]} $corner _] run.log]
+}
+
 # one "name = number" line of an ngspice log
 proc ::chimatch::crosscheck::figure {log name} {
     variable number
@@ -82,11 +90,17 @@ proc ::chimatch::crosscheck::figure {log name} {
 # rows {corner value reference difference held} of one pair, the difference
 # being the value less the reference
 proc ::chimatch::crosscheck::compare {pair folder corners} {
+    variable number
+    set against [dict get $pair against]
     set rows {}
     foreach corner $corners {
-        set log [file join $folder [dict get $pair bench] $corner run.log]
+        set log [log $folder [dict get $pair bench] $corner]
         set value [figure $log [dict get $pair figure]]
-        set reference [figure $log [dict get $pair against]]
+        if {[regexp $number $against]} {
+            set reference [expr {double($against)}]
+        } else {
+            set reference [figure $log $against]
+        }
         set difference [expr {$value - $reference}]
         lappend rows [list $corner $value $reference $difference \
             [expr {abs($difference) <= [dict get $pair within]}]]
@@ -123,7 +137,7 @@ proc ::chimatch::crosscheck::run {{path ""}} {
     set written [file mtime $path]
     foreach bench [lsort -unique [lmap {name pair} $pairs {dict get $pair bench}]] {
         foreach corner $corners {
-            set log [file join $folder $bench $corner run.log]
+            set log [log $folder $bench $corner]
             if {[file exists $log] && [file mtime $log] > $written} {
                 ::chimatch::fail "crosscheck: $log is newer than $path, so it is not part of that sign-off run"
             }
@@ -141,16 +155,16 @@ proc ::chimatch::crosscheck::run {{path ""}} {
 proc ::chimatch::crosscheck::summary {result} {
     set lines {}
     dict for {name pair} $result {
-        set unit [dict get $pair unit]
-        lappend lines "[dict get $pair bench]: [dict get $pair figure] against [dict get $pair against], within [dict get $pair within] $unit"
+        set unit [expr {[dict get $pair unit] eq "" ? "" : " [dict get $pair unit]"}]
+        lappend lines "[dict get $pair bench]: [dict get $pair figure] against [dict get $pair against], within [dict get $pair within]$unit"
         foreach row [dict get $pair rows] {
             lassign $row corner value reference difference held
-            lappend lines [format "  %-8s %9.4f %9.4f %+9.4f %s  %s" $corner $value $reference $difference $unit \
+            lappend lines [format "  %-8s %9.4f %9.4f %+9.4f%s  %s" $corner $value $reference $difference $unit \
                 [expr {$held ? "held" : "missed"}]]
         }
         lassign [dict get $pair worst] corner value reference difference held
         set count [llength [lsearch -all -exact -index 4 [dict get $pair rows] 1]]
-        lappend lines [format "  worst %+.4f %s at %s, %d of %d corners held" $difference $unit $corner \
+        lappend lines [format "  worst %+.4f%s at %s, %d of %d corners held" $difference $unit $corner \
             $count [llength [dict get $pair rows]]]
     }
     return [join $lines \n]

@@ -19,7 +19,7 @@ xdut in out vdd 0 chimatch_lna
 run
 linearize v(in) v(out_board) v(xdut.d2) v(xdut.d3)
 let t = time
-let window = (t ge 30e-9) & (t lt 130e-9)
+let window = (t gt 29.999e-9) & (t lt 129.999e-9)
 let share = mean(window)
 let vin = v(in)
 let vout = v(out_board)

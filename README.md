@@ -38,7 +38,7 @@ On a fresh machine, from the project root:
     bash .ci/run      # installs what is missing, tests, builds, signs off, prints signoff/pending
     make test         # the tests alone; the last line reads "N passed, N failed"
 
-`make` builds the device tables, the schematic netlist, the layout and the extracted netlist into build/. `make tables` writes the device, noise, resistor and capacitor tables of every corner into build/tables/, and `make op` writes the operating point at tt and 27 C into build/op/. `make predict` prints the DC point that the tool predicts at tt and 27 C, with Zin, S11, S21, NF and IIP3 that follow from it, and writes them into build/predict/. `make bias` sizes the constant-gm bias cell for the branch currents kept in design/sizes.tcl and prints its currents and gm at every corner (`tclsh bin/chimatch bias --write` puts the chosen lengths into design/sizes.tcl). `make check` holds the prediction against the operating point and against the sp, noise and two-tone benches. It checks the schematic at tt_27, ss_80 and ff_m20 and the extracted block at tt_27 in full, and the extracted block at the other six corners at DC only, and then holds the bias cell's spread of gm over the corners on the extracted block. It fails when a figure misses its tolerance without a `predict:` row in signoff/pending, or when a listed figure holds. `make signoff` runs `signoff run signoff/lna.toml`. `make crosscheck` then reads the report of that run (build/signoff/lna/report.json) and holds S21 of the sp bench's .sp analysis against its .ac analysis within 0.1 dB at every corner, from the run logs beside the report. It fails when the report is missing, is not JSON or holds no spec check that ran, when a run log or a figure is missing or not a finite number, and when a run log is newer than the report.
+`make` builds the device tables, the schematic netlist, the layout and the extracted netlist into build/. `make tables` writes the device, noise, resistor and capacitor tables of every corner into build/tables/, and `make op` writes the operating point at tt and 27 C into build/op/. `make predict` prints the DC point that the tool predicts at tt and 27 C, with Zin, S11, S21, NF and IIP3 that follow from it, and writes them into build/predict/. `make bias` sizes the constant-gm bias cell for the branch currents kept in design/sizes.tcl and prints its currents and gm at every corner (`tclsh bin/chimatch bias --write` puts the chosen lengths into design/sizes.tcl). `make check` holds the prediction against the operating point and against the sp, noise and two-tone benches. It checks the schematic at tt_27, ss_80 and ff_m20 and the extracted block at tt_27 in full, and the extracted block at the other six corners at DC only, all side by side, and then holds the bias cell's spread of gm over the corners on the extracted block. It fails when a figure misses its tolerance without a `predict:` row in signoff/pending, or when a listed figure holds. `make signoff` runs `signoff run signoff/lna.toml`. `make crosscheck` then reads the report of that run (build/signoff/lna/report.json) and holds, at every corner and from the run logs beside the report, S21 of the sp bench's .sp analysis against its .ac analysis within 0.1 dB, the two-tone bench's IIP3 at -40 dBm per tone against the crossing of the lines through both of its levels within 0.5 dB, and its IM3 slope against 3 within 0.2. It fails when the report is missing, is not JSON or holds no spec check that ran, when a run log or a figure is missing or not a finite number, and when a run log is newer than the report.
 
 Every ngspice run of the tool, the tests and `signoff` starts with the `[spice] init` lines of signoff/lna.toml, which the tool writes into a .spiceinit in each run folder:
 
