@@ -22,8 +22,8 @@ Review of the plan
      - IIP3 at tt_27 cannot reach -8 dBm with the output branch at 1.6 mA
      - high
      - output branch sized from the IIP3 row at ff_m20, third derivative of ID in the tables, two-tone levels and IM3 slope check stated
-     - twotone bench at tt_27 and ff_m20 with the slope cross-check (step 7), tool IIP3 prediction (step 5)
-     - open
+     - twotone bench at all seven corners with the slope cross-check (step 7), tool IIP3 prediction (step 5)
+     - open. The sign-off two-tone bench gives -14.95 to -18.78 dBm on the extracted block over the seven corners (lna:spec:iip3), with IM3 slopes from 2.959 to 3.005 and the two-level intercept within 0.22 dB of the one at -40 dBm (bench manual, The IIP3 cross-check)
    * - 2
      - supply current reaches 6 mA at ss_80 because res_xhigh_po falls with temperature
      - high

@@ -27,12 +27,72 @@ if {[llength $files] == 0} {
     incr failed
 }
 
+# files run side by side; those that write the tool's shared build folders
+# (build/check, build/predict, build/bias, build/sim) run one after the other
+set shared {bias.test check.test cli.test crosscheck.test environment.test}
+set lanes {}
+set together {}
+foreach file $files {
+    if {[file tail $file] in $shared} {
+        lappend together $file
+    } else {
+        lappend lanes [list $file]
+    }
+}
+if {[llength $together]} {
+    set lanes [linsert $lanes 0 $together]
+}
+set jobs 4
+if {![catch {exec nproc} cores] && [string is integer -strict $cores] && $cores < $jobs} {
+    set jobs [expr {max(1, $cores)}]
+}
+
+proc start_lane {index} {
+    global lanes running outputs hung_limit
+    set lane [lindex $lanes $index]
+    if {[llength $lane] == 0} {
+        incr running -1
+        return
+    }
+    set file [lindex $lane 0]
+    lset lanes $index [lrange $lane 1 end]
+    set channel [open |[list timeout $hung_limit [info nameofexecutable] $file -verbose {body pass error} 2>@1] r]
+    fconfigure $channel -blocking 0
+    set outputs($file) {}
+    fileevent $channel readable [list read_lane $index $file $channel]
+}
+
+proc read_lane {index file channel} {
+    global outputs statuses
+    append outputs($file) [read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message options]
+    set statuses($file) [list $status $options]
+    start_lane $index
+}
+
+set running 0
+set next 0
+proc fill {} {
+    global running next jobs lanes
+    while {$running < $jobs && $next < [llength $lanes]} {
+        incr running
+        start_lane $next
+        incr next
+    }
+}
+fill
+while {$running > 0} {
+    vwait running
+    fill
+}
+
 foreach file $files {
     set name [file tail $file]
     puts "== $name"
-    set status [catch {
-        exec timeout $hung_limit [info nameofexecutable] $file -verbose {body pass error} 2>@1
-    } output options]
+    lassign $statuses($file) status options
+    set output $outputs($file)
     regsub {\n?child process exited abnormally$} $output {} output
     puts [join [lsearch -all -inline -not -regexp [split $output \n] {^\+\+\+\+ \S+ PASSED$}] \n]
 
