@@ -49,7 +49,7 @@ Benches
      - started, and each run's flag and deviations (sizing manual, constant-gm bias cell)
      - 38.9
 
-The run times are those of ``tclsh bin/chimatch sim benches/NAME.sp --corner tt_27 --netlist build/extracted/chimatch_lna.spice`` on this 8-core machine, one run after the other, each on one thread. The two-tone time is that of the sign-off run that made the cross-check table below (615 s from the deck to the last line of spec/twotone/tt_27/run.log), with the seven corners and the other benches sharing the eight cores. The transient takes exactly 65,015 time points a level, the least that 130 ns at 2 ps allows, so its time is set by the 217 kit devices of the extracted block, which writes every finger as a device. It misses the 90 s a run that the plan sets for the extracted block.
+The run times are those of ``tclsh bin/chimatch sim benches/NAME.sp --corner tt_27 --netlist build/extracted/chimatch_lna.spice`` on this 8-core machine, one run after the other, each on one thread. The two-tone time is that of the sign-off run that made the cross-check table below (615 s from the deck to the last line of spec/twotone/tt_27/run.log), with the seven corners and the other benches sharing the eight cores. On the schematic a level takes 65,015 time points (a copy of the deck that prints the length of its time vector), the least that 130 ns at 2 ps allows, so the error control does not shorten the step there. The extracted block holds 217 kit devices, one for every finger, against 56 in the schematic, and its step count was not read. The bench misses the 90 s a run that the plan sets for the extracted block.
 
 Figures
 -------

@@ -71,7 +71,7 @@ Review of the plan
      - medium
      - ten or fewer decoupling devices, short two-tone deck, 90 s a run, CI within 45 minutes on two cores
      - extracted two-tone run time in doc/first_cut.rst (step 1), the bench manual, CI log
-     - open. The sign-off two-tone bench runs two levels of 65,015 time points each, the least that the deck allows, and took 615 s on the extracted block at tt_27 with the other corners sharing the machine, far over 90 s a run, because the extraction writes each of the 217 fingers as a device. CI runs its seven corners side by side on the eight cores of this machine
+     - open. The sign-off two-tone bench runs two levels, each of 65,015 time points on the schematic (the least that the deck allows), and took 615 s on the extracted block at tt_27 with the other corners sharing the machine, far over 90 s a run. The extracted block holds 217 kit devices, one for every finger, against 56 in the schematic. CI runs its seven corners side by side on the eight cores of this machine
    * - 10
      - the S21 budget left out the follower's body effect
      - low
