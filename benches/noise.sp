@@ -3,8 +3,7 @@
 
 vsupply vdd_board 0 {vdd}
 vsource src 0 dc 0 ac 1
-* the source resistor sits at 290 K, so NF needs no circuit temperature
-rsource src in_board 50 temp=16.85
+rsource src in_board 50
 rload out_board 0 50
 xpackage in_board out_board vdd_board in out vdd vss package
 xdut in out vdd vss chimatch_lna
@@ -28,6 +27,13 @@ itest_vbp vdd xdut.vbp dc 0 ac 0
 
 .control
 set num_threads=1
+
+* source resistor at 290 K
+* ngspice takes a resistor's instance temp as a rise on 300.15 K, so the source gets
+* dtemp from the circuit temperature, which reads -273.15 until an analysis has run
+op
+let circuit = @rsource[temp]
+alter @rsource[dtemp] = 16.85 - circuit
 
 * bias network conductances
 alter @vsource[acmag] = 0

@@ -33,9 +33,9 @@ Benches
      - s21_min_db, s11_max_db, s22_max_db, s21_flatness_db, k_min (with k_min_hz), s21_ac_min_db, and spot values of S11 and S21 at 0.1, 0.6 and 1.2 GHz for ``chimatch check``
      - 8.1
    * - noise
-     - .ac at 1 Hz for the bias network's conductances, .noise from 0.1 to 1.2 GHz in 10 MHz steps
+     - .op for the circuit temperature, .ac at 1 Hz for the bias network's conductances, .noise from 0.1 to 1.2 GHz in 10 MHz steps
      - nf_max_db, nf_full_max_db, bias_nf_delta_db, and spot values at 0.1, 0.2, 0.6 and 1.2 GHz
-     - 4.8
+     - 4.5
    * - dc
      - .op
      - idd_ma, and the bias levels core_drop_mv (across the core resistor), vbn_v, vbp_v, sink_drop_mv (across R12), in_v and out_v
@@ -68,7 +68,7 @@ Figures
    * - s21_ac_min_db
      - least of 20 log10 (2 \|V(load)\| / 1 V) from 0.1 to 1.2 GHz, for the copy driven from a 1 V source through 50 ohm into 50 ohm
    * - nf_max_db, nf_full_max_db
-     - greatest NF from 0.2 and from 0.1 to 1.2 GHz, with the source resistor at 290 K, so that NF needs no circuit temperature
+     - greatest NF from 0.2 and from 0.1 to 1.2 GHz, referred to a 290 K source
    * - bias_nf_delta_db
      - greatest NF less NF without the noise of the bias network, from 0.1 to 1.2 GHz (sizing manual, bias network noise)
    * - idd_ma
@@ -81,6 +81,13 @@ Figures
      - input level where the lines through both levels' tone and product powers, at their measured slopes, cross
 
 Under the spec rows of signoff/lna.limits.toml, s11_max_db and s22_max_db are negative by nature, so the sp bench lists them in ``as_printed``.
+
+The NF hand check
+-----------------
+
+The noise bench holds its 50 ohm source at 290 K at every corner. ngspice takes a resistor's instance ``temp`` as a rise on its nominal 300.15 K, so the deck reads the circuit temperature after an operating point and gives the source a ``dtemp`` of 16.85 C less that temperature. The cancellation case (tests/cases/cancellation_paths.sp) sets its source the same way.
+
+tests/noisebench.test runs the bench as committed at tt_27 and ss_80 with a known element in place of the block (tests/cases/noise_shunt.spice): a 50 ohm shunt at ``in``, at the circuit temperature T, read by a noiseless buffer of gain 100. The buffer's stiff output keeps the load's own noise, which the bench counts, off the board side. Through the package's input bond wire and DC block the noise factor is F = 1 + (T/290 K)(R_bond/R_s + \|Z_s\|²/(R_s R_shunt)), where Z_s is the source seen from ``in``. The test holds nf_200m_db against F at 0.2 GHz and nf_max_db against F at 1.2 GHz within 0.01 dB. Its run gave 3.1003 and 3.1487 dB at 27 C and 3.4749 and 3.5272 dB at 80 C, within 0.0001 dB of the hand values.
 
 The S21 cross-check
 -------------------
@@ -229,7 +236,7 @@ The earlier two-level figures of the schematic at tt_27 (IIP3 of -12.33 dBm at -
 Results
 -------
 
-The table is build/signoff/lna/spec/values.csv of ``signoff run signoff/lna.toml --only spec`` on the tree of the commit that adds this manual, on the extracted block.
+The table is build/signoff/lna/spec/values.csv of ``signoff run signoff/lna.toml --only spec`` on the tree of the commit that adds tests/noisebench.test, on the extracted block.
 
 .. list-table::
    :header-rows: 1
@@ -249,9 +256,9 @@ The table is build/signoff/lna/spec/values.csv of ``signoff run signoff/lna.toml
      - -12.02
      - -15.36
      - 1.678
-     - 5.52
-     - 5.52
-     - 0.0030
+     - 5.80
+     - 5.80
+     - 0.0031
      - 4.481
      - 1
    * - ss_80
@@ -259,9 +266,9 @@ The table is build/signoff/lna/spec/values.csv of ``signoff run signoff/lna.toml
      - -13.09
      - -16.16
      - 1.783
-     - 6.43
-     - 6.43
-     - 0.0031
+     - 6.73
+     - 6.73
+     - 0.0032
      - 5.175
      - 1
    * - ff_m20
@@ -269,9 +276,9 @@ The table is build/signoff/lna/spec/values.csv of ``signoff run signoff/lna.toml
      - -12.52
      - -11.20
      - 1.358
-     - 4.65
-     - 5.16
-     - 0.0028
+     - 4.91
+     - 5.43
+     - 0.0029
      - 4.278
      - 1
    * - sf_m20
@@ -279,9 +286,9 @@ The table is build/signoff/lna/spec/values.csv of ``signoff run signoff/lna.toml
      - -12.00
      - -17.20
      - 1.750
-     - 5.09
-     - 5.09
-     - 0.0028
+     - 5.36
+     - 5.36
+     - 0.0029
      - 3.470
      - 1
    * - sf_80
@@ -289,9 +296,9 @@ The table is build/signoff/lna/spec/values.csv of ``signoff run signoff/lna.toml
      - -12.65
      - -15.08
      - 1.643
-     - 6.02
-     - 6.02
-     - 0.0032
+     - 6.31
+     - 6.31
+     - 0.0033
      - 5.398
      - 1
    * - fs_m20
@@ -299,9 +306,9 @@ The table is build/signoff/lna/spec/values.csv of ``signoff run signoff/lna.toml
      - -11.23
      - -15.69
      - 1.718
-     - 5.01
-     - 5.01
-     - 0.0027
+     - 5.28
+     - 5.28
+     - 0.0028
      - 3.674
      - 1
    * - fs_80
@@ -309,10 +316,10 @@ The table is build/signoff/lna/spec/values.csv of ``signoff run signoff/lna.toml
      - -12.11
      - -14.50
      - 1.660
-     - 6.00
-     - 6.00
+     - 6.30
+     - 6.30
      - 0.0032
      - 5.621
      - 1
 
-S21, S11, K and the supply current meet their rows at every corner, and start-up holds. NF misses 4.5 dB at every corner, from 4.65 dB at ff_m20 to 6.43 dB at ss_80, and the 30 mismatch samples at tt_27 lie from 5.30 to 5.82 dB (mean 5.54 dB). Both stand in signoff/pending as lna:spec:nf and lna:spec:nf_mismatch. IIP3 misses -8 dBm at every corner, from -14.95 dBm at sf_80 to -18.78 dBm at fs_m20, and stands in signoff/pending as lna:spec:iip3.
+S21, S11, K and the supply current meet their rows at every corner, and start-up holds. NF misses 4.5 dB at every corner, from 4.91 dB at ff_m20 to 6.73 dB at ss_80, and the 30 mismatch samples at tt_27 lie from 5.58 to 6.11 dB (mean 5.83 dB). Both stand in signoff/pending as lna:spec:nf and lna:spec:nf_mismatch. IIP3 misses -8 dBm at every corner, from -14.95 dBm at sf_80 to -18.78 dBm at fs_m20, and stands in signoff/pending as lna:spec:iip3.

@@ -194,7 +194,7 @@ The first cut was run at tt_27, ss_80 and ff_m20 on its schematic with the packa
      - the per-path prediction (step 5) in tests/pathtone.test, two-tone sign-off bench (step 7), attempts (step 8)
      - open, the prediction holds each path's IM3 within 2 dB and 30 degrees and puts the largest products in M5 and the active inductor, through second-order tones at d3 (sizing manual, Linearity budget). pathtone-4.cs.im3, which missed before the repair, now holds, and the present two-tone figures are under findings 11 and 20
    * - 16
-     - the active inductor carries 0.26 of the output noise at tt_27, as much as the CS pair, and a held resistor in its place gave 4.5 dB at 4.0 mA against 5.3 dB (first cut's schematic, before the repair)
+     - the active inductor carries 0.26 of the output noise at tt_27, as much as the CS pair, and a held resistor in its place gave 4.5 dB at 4.0 mA against 5.3 dB (first cut's schematic, before the repair, with the noise bench's source at 317 K, which reads NF 0.26 to 0.30 dB low)
      - high
      - the active inductor designed for noise and swing with the least port transconductance that the peaking allows; a resistor to a held node at the d3 level may share the load
      - the active inductor's terms in the noise factor (step 5), attempts (step 8)
@@ -271,7 +271,7 @@ The third work orders were reviewed against the plan and ``signoff help``. The f
 Review of the tool
 ------------------
 
-The tool's own code was read for hangs and races, a seeded mutation draw was run over its newer parts, and the two-tone bench was held against a hand check. Each finding below came with the case that shows it.
+The tool's own code was read for hangs and races, a seeded mutation draw was run over its newer parts, and the two-tone and noise benches were held against hand checks. Each finding below came with the case that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -292,6 +292,10 @@ The tool's own code was read for hangs and races, a seeded mutation draw was run
    * - ``chimatch sim`` took its run folder from the bench and corner alone, so two runs of one bench at one corner started at once wrote into one folder and could read each other's log
      - the run folder names the bench, the corner, the netlist and the process, and ``chimatch sim`` prints it
      - cli-2.8 (two netlists at once, each with its own output level; on the old folder naming the second run printed the first run's level) and cli-2.9 (one netlist twice at once)
+     - fixed
+   * - the noise bench's source, written with ``temp=16.85``, ran at 317 K at every corner, because ngspice adds an instance temp to 300.15 K, so NF read 0.26 to 0.30 dB low
+     - ``dtemp`` from the circuit temperature sets 290 K
+     - tests/noisebench.test
      - fixed
    * - the two-tone bench's window, (t ge 30e-9) & (t lt 130e-9), dropped the point at 30 ns, which ``linearize`` places 5.5e-21 s early, so it held 49,999 points and the 1.0 GHz tone leaked into the product's sum (on a memoryless cubic, im3_dbm 0.28 dB high at -40 dBm, 0.86 dB high at -45 dBm, and im3_slope 2.884)
      - the window's edges sit between grid points (29.999 and 129.999 ns)

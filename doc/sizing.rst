@@ -308,28 +308,28 @@ tests/cancellation.test runs the block's schematic netlist at tt_27 alone, with 
      - 2.3004 at -5.45, 2.2261 at -6.21 degrees
      - 2.8419 at -3.72, 2.7443 at -4.15 degrees
      - 1.2354 at 1.73, 1.2328 at 2.06 degrees
-     - 5.10, 5.18 dB
+     - 5.10, 5.45 dB
    * - 0.6 GHz
      - 2.2022 at -15.73, 2.1466 at -18.32 degrees
      - 2.9144 at -12.18, 2.8267 at -13.55 degrees
      - 1.3234 at 3.56, 1.3168 at 4.77 degrees
-     - 5.17, 5.08 dB
+     - 5.17, 5.35 dB
    * - 1.2 GHz
      - 1.9563 at -28.23, 1.9163 at -34.60 degrees
      - 3.0051 at -29.48, 2.9511 at -32.50 degrees
      - 1.5361 at -1.25, 1.5400 at 2.10 degrees
-     - 5.41, 5.25 dB
+     - 5.41, 5.52 dB
 
-The block is not at the cancelling split. Its CS path is 1.23 to 1.54 times the CG path, and the gm3 + gm4 that would cancel is 22.35, 20.87 and 17.98 mS at the three frequencies, against 27.62 mS. The input conductance from the devices is 13.46 mS against 12.85 mS for Re(Y_in) from the same run, where a match needs 20 mS. M2's noise therefore falls by only 4.7 dB at 1.2 GHz. In the on run the CS pair adds 0.91 to 0.95 to the noise factor and the active inductor 0.71 to 0.81.
+The block is not at the cancelling split. Its CS path is 1.23 to 1.54 times the CG path, and the gm3 + gm4 that would cancel is 22.35, 20.87 and 17.98 mS at the three frequencies, against 27.62 mS. The input conductance from the devices is 13.46 mS against 12.85 mS for Re(Y_in) from the same run, where a match needs 20 mS. M2's noise therefore falls by only 4.7 dB at 1.2 GHz. In the on run the CS pair adds 0.99 to 1.04 to the noise factor and the active inductor 0.78 to 0.88.
 
-The individual noise terms are printed against the on run's shares without a tolerance, and they miss by up to about 37 %: the output stage by 0.101 against 0.151 at 0.2 GHz (the flicker of M6 is left out), R3 by 14 to 27 %, and the residual by 0.190 against 0.300 at 1.2 GHz. The bias-resistor term (2e-4 to 4e-5 of F here) is not compared with a simulation yet.
+The individual noise terms are printed against the on run's shares without a tolerance, and they miss by up to about 42 %: the output stage by 0.101 against 0.165 at 0.2 GHz (the flicker of M6 is left out), R3 by 21 to 33 %, and the residual by 0.190 against 0.328 at 1.2 GHz. The bias-resistor term (2e-4 to 4e-5 of F here) is not compared with a simulation yet.
 
 Resistor noise
 --------------
 
 ngspice makes the body of res_xhigh_po, whose value depends on its own voltage, a behavioural resistor, and such a resistor has no thermal noise unless ``set enable_noisy_r`` is in effect. Without it only the two end resistors are noisy, and a res_xhigh_po_0p35 of 20 um gives 0.0015 of 4kTR. The line therefore stands in the ``[spice] init`` of signoff/lna.toml, and ``chimatch::sim::spiceinit`` writes the same lines into a .spiceinit in the folder of every ngspice run of the tool (``sim``, ``op``, ``check`` and ``tables``) and of every test. tests/kitnoise.test runs each resistor model of the block through ``chimatch::sim::run`` and holds its noise within 10 % of 4kTR: res_xhigh_po_0p35, res_xhigh_po_0p69, res_high_po_1p41, res_high_po_5p73 and res_generic_po all read between 0.99999 and 1.00001. The case ``kitnoise-without-1`` runs the same deck in a folder without the line and still finds res_xhigh_po_0p35 below 0.01 of 4kTR, so a run that loses the line shows it.
 
-The noise bench at tt_27 on the schematic (``tclsh bin/chimatch sim benches/noise.sp --corner tt_27``) gives a largest NF from 0.2 to 1.2 GHz of 5.1774 dB with the line and 5.1754 dB without it (the same deck through ``chimatch::sim::run`` with only ``set ngbehavior=hsa`` and ``set num_threads=1`` in its .spiceinit), and 5.3686 against 5.3640 dB at 0.1 GHz. The block's res_xhigh_po gate lines of 295 kohm sit behind 10 pF coupling capacitors, a corner near 54 kHz, so their noise moves NF by 0.002 to 0.005 dB in band.
+The noise bench at tt_27 on the schematic (``tclsh bin/chimatch sim benches/noise.sp --corner tt_27``) gives a largest NF from 0.2 to 1.2 GHz of 5.4502 dB with the line and 5.4482 dB without it (the same deck through ``chimatch::sim::run`` with only ``set ngbehavior=hsa`` and ``set num_threads=1`` in its .spiceinit), and 5.6464 against 5.6417 dB at 0.1 GHz. The block's res_xhigh_po gate lines of 295 kohm sit behind 10 pF coupling capacitors, a corner near 54 kHz, so their noise moves NF by 0.002 to 0.005 dB in band.
 
 Bias network noise
 ------------------
@@ -358,11 +358,11 @@ The cell is therefore counted as the thermal noise of its output conductance. Th
    * - RFN's noise at vbn, from the formula above
      - 0.2804 nV/√Hz
    * - ``bias_nf_delta_db``, bench
-     - 0.003579 dB
+     - 0.00367 dB
    * - ``bias_nf_delta_db``, named sources
-     - 0.003652 dB
+     - 0.003745 dB
 
-On the extracted netlist (``tclsh bin/chimatch sim benches/noise.sp --corner C --netlist build/extracted/chimatch_lna.spice``) the figure is greatest at 0.1 GHz at every corner, where the lines' RC filters pass the most noise:
+On the extracted netlist the sign-off run of the bench manual's results table gives the figures below. The lines' RC filters pass the most noise at the low end of the band, and on the schematic at tt_27 the figure is greatest at 0.1 GHz (tests/biasnoise.test).
 
 .. list-table::
    :header-rows: 1
@@ -370,17 +370,17 @@ On the extracted netlist (``tclsh bin/chimatch sim benches/noise.sp --corner C -
    * - corner
      - ``bias_nf_delta_db``
    * - tt_27
-     - 0.0030 dB
-   * - ss_80
      - 0.0031 dB
-   * - ff_m20
-     - 0.0028 dB
-   * - sf_m20
-     - 0.0028 dB
-   * - sf_80
+   * - ss_80
      - 0.0032 dB
+   * - ff_m20
+     - 0.0029 dB
+   * - sf_m20
+     - 0.0029 dB
+   * - sf_80
+     - 0.0033 dB
    * - fs_m20
-     - 0.0027 dB
+     - 0.0028 dB
    * - fs_80
      - 0.0032 dB
 
@@ -1427,7 +1427,7 @@ The six runs below describe the first cut with its simple bias cell (RREFN into 
 
 The extracted block agrees with the prediction within 0.6 % in every current and gm and within 1.3 mV in every net at all three corners. The schematic columns of this table and the next were taken while the project's run folders set ``enable_noisy_r`` alone, so ngspice gave each multi-finger instance of the schematic the model bin of its total width, where the sign-off and the extracted block use the bin of one finger. M1 (W = 8 um with nf = 4) then drew 1.25 times the current of its four fingers at tt_27 and 1.72 times at ff_m20, and the schematic misses of these tables follow from that. The runs with every run folder set alike are in the next section.
 
-The small-signal rows of the four full runs of ``make check`` on the tables, netlists and layout of the commit that adds them are below, again with the simple bias cell. Each entry is the prediction, the bench figure and their difference in dB. An entry marked listed stands on the pending list.
+The small-signal rows of the four full runs of ``make check`` on the tables, netlists and layout of the commit that adds them are below, again with the simple bias cell. Each entry is the prediction, the bench figure and their difference in dB. An entry marked listed stood on the pending list. The noise bench of these runs held its source at 317 K, so each measured NF in this table lies 0.25 to 0.30 dB below its value against a 290 K source. The simple bias cell is gone, so these runs are not repeated.
 
 .. list-table::
    :header-rows: 1
@@ -1488,7 +1488,7 @@ S21 at 0.6 GHz holds the specification's 2 dB everywhere. The S11 misses at 1.2 
 Runs with the constant-gm cell
 ------------------------------
 
-The runs below were made with ``tclsh bin/chimatch check --corner C`` and ``tclsh bin/chimatch check --corner C --netlist build/extracted/chimatch_lna.spice`` on the tables, netlists and layout of the commit that sets ``ngbehavior=hsa`` in every run folder. DC entries are differences from the .op. Small-signal entries are the prediction and the bench figure in dB. An entry marked listed stands on the pending list, and the two entries marked missed come from a run at ff_m20 on the extracted block with the benches, which ``make check`` runs at DC only.
+The runs below were made with ``tclsh bin/chimatch check --corner C`` and ``tclsh bin/chimatch check --corner C --netlist build/extracted/chimatch_lna.spice`` on the tables, netlists and layout of the commit that sets ``ngbehavior=hsa`` in every run folder. DC entries are differences from the .op. Small-signal entries are the prediction and the bench figure in dB. An entry marked listed stands on the pending list, and the entries marked missed come from a run at ff_m20 on the extracted block with the benches, which ``make check`` runs at DC only. The NF rows come from the same runs on the tree of the commit that adds tests/noisebench.test, whose noise bench holds its source at 290 K.
 
 .. list-table::
    :header-rows: 1
@@ -1542,23 +1542,23 @@ The runs below were made with ``tclsh bin/chimatch check --corner C`` and ``tcls
      - 15.87 / 16.42
      - 15.63 / 16.10
    * - NF at 0.2 GHz
-     - 5.046 / 5.177
-     - 5.718 / 5.795
-     - 3.900 / 4.595 listed
-     - 5.048 / 5.214
-     - 3.894 / 4.642 missed
+     - 5.046 / 5.450
+     - 5.718 / 6.083
+     - 3.900 / 4.851 listed
+     - 5.048 / 5.488
+     - 3.894 / 4.900 missed
    * - NF at 0.6 GHz
-     - 4.917 / 5.053
-     - 5.625 / 5.739
-     - 3.695 / 4.190
-     - 5.066 / 5.159
-     - 3.752 / 4.200
+     - 4.917 / 5.322
+     - 5.625 / 6.026
+     - 3.695 / 4.433 listed
+     - 5.066 / 5.431
+     - 3.752 / 4.444 missed
    * - NF at 1.2 GHz
-     - 4.822 / 5.148
-     - 5.520 / 5.933
-     - 3.554 / 4.152 listed
-     - 4.971 / 5.517 listed
-     - 3.626 / 4.505 missed
+     - 4.822 / 5.420 listed
+     - 5.520 / 6.224 listed
+     - 3.554 / 4.394 listed
+     - 4.971 / 5.799 listed
+     - 3.626 / 4.758 missed
    * - IIP3 (dBm)
      - -12.73 / -13.49
      - -11.79 / -12.53
@@ -1574,6 +1574,6 @@ The runs below were made with ``tclsh bin/chimatch check --corner C`` and ``tcls
 
 At tt_27 the schematic now draws what the extracted block draws, within 0.03 % in every current above 1 uA. At the other corners the schematic's multi-finger instances still move with the corner apart from separate fingers, because the kit computes its corner shift of the threshold from the instance's whole width. M1 (W = 8 um, nf = 4) draws 156.5 uA at ff_m20 on the schematic against 167.4 uA extracted and 167.7 uA predicted. All DC figures hold their tolerance on both views.
 
-NF at ff_m20 misses on both views, by 0.69 to 0.88 dB. Set against the .noise shares of a copy of the noise bench, most of the miss at 0.2 GHz is the residual term of the noise factor. That term, |delta|^2 F_unc, takes M1, R1 and M2 as cancelled where the two paths' gains are equal, which is the cancelling condition only with a matched input. At ff_m20 gin·Rs is 0.713 at 0.2 GHz, so cancelling needs a CS/CG ratio of 1.40 where the paths give 0.91. The run gives M1, R1 and M2 together 0.370 of the source's noise at 0.2 GHz and 0.165 at 1.2 GHz, against 0.016 and 0.001 predicted. At tt_27 the same term gives 0.053 against 0.116, which lies within the tolerance of the total. The other half of the miss at 1.2 GHz is shared with tt_27. The pair, active inductor and R3 terms are each 0.03 to 0.09 low there.
+NF misses at 1.2 GHz in every run, and at every frequency at ff_m20. The prediction falls with frequency, from 5.05 to 4.82 dB at tt_27 on the schematic, while the bench stays within 5.32 to 5.45 dB. An uncommitted copy of the noise bench that prints the .noise share of each group of sources against the source's own noise gives, at tt_27 and 1.2 GHz on the schematic, 1.076 for the pair, 0.798 for the active inductor, 0.199 for M1, R1 and M2 and 0.150 for R3, where the prediction gives 0.900, 0.691, 0.104 and 0.110. The cause of the shortfall is not found yet. At ff_m20 most of the miss at 0.2 GHz is the residual term of the noise factor. That term, |delta|^2 F_unc, takes M1, R1 and M2 as cancelled where the two paths' gains are equal, which is the cancelling condition only with a matched input. At ff_m20 gin·Rs is 0.713 at 0.2 GHz, so cancelling needs a CS/CG ratio of 1.40 where the paths give 0.91. The copy gives M1, R1 and M2 together 0.405 of the source's noise at 0.2 GHz, 0.181 at 0.6 GHz and 0.179 at 1.2 GHz, against 0.016, 0.005 and 0.001 predicted. At tt_27 the same term gives 0.053 against 0.127 at 0.2 GHz.
 
-IIP3 is predicted 0.7 to 1.9 dB above the two-tone bench in every run. At tt_27 on the schematic the offset is not a level effect, because the bench's IIP3 moved by about 0.2 dB from -50 to -40 dBm per tone in uncommitted copies of the two-tone deck with a settled window. It comes from the linear response at 1 GHz, which the prediction puts 0.8 dB low at d3 and x and 1.1 dB low at g2 and d2 against an uncommitted .ac run of the same block. With the tone voltages of that .ac run in place of the predicted ones, the prediction's own third-order terms give -13.43 dBm against -13.49 dBm in the bench. Which capacitance of the d3 cluster and the g2 node the linear response lacks is not found yet. On the extracted block at tt_27 the bench gives 3.3 dB less than on the schematic, and the wiring capacitance moves the prediction by 2.16 dB, so 1.1 dB of the extracted loss is not explained yet (design review finding 20). The extracted NF at 1.2 GHz, 0.55 dB above the prediction, is not explained yet either.
+IIP3 is predicted 0.7 to 1.9 dB above the two-tone bench in every run. At tt_27 on the schematic the offset is not a level effect, because the bench's IIP3 moved by about 0.2 dB from -50 to -40 dBm per tone in uncommitted copies of the two-tone deck with a settled window. It comes from the linear response at 1 GHz, which the prediction puts 0.8 dB low at d3 and x and 1.1 dB low at g2 and d2 against an uncommitted .ac run of the same block. With the tone voltages of that .ac run in place of the predicted ones, the prediction's own third-order terms give -13.43 dBm against -13.49 dBm in the bench. Which capacitance of the d3 cluster and the g2 node the linear response lacks is not found yet. On the extracted block at tt_27 the bench gives 3.3 dB less than on the schematic, and the wiring capacitance moves the prediction by 2.16 dB, so 1.1 dB of the extracted loss is not explained yet (design review finding 20). The extracted NF at 1.2 GHz, 0.83 dB above the prediction at tt_27, is not explained yet either.

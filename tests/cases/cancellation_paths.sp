@@ -1,8 +1,7 @@
 * chimatch_lna cancellation case: the block alone, ideal 50 ohm source and load
 vsupply vdd 0 {vdd}
 vsource src 0 dc 0 ac 1
-* the source resistor sits at 290 K, so NF needs no circuit temperature
-rsource src source 50 temp=16.85
+rsource src source 50
 cblock_in source in 100n
 cblock_out out load 100n
 rload load 0 50
@@ -11,6 +10,10 @@ xdut in out vdd 0 chimatch_lna
 .control
 set num_threads=1
 op
+
+* source resistor at 290 K, as in the noise bench
+let circuit = @rsource[temp]
+alter @rsource[dtemp] = 16.85 - circuit
 
 let gm1 = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]
 let gds1 = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gds]
