@@ -29,7 +29,7 @@ Review of the plan
      - high
      - supply current budgeted at the 80 C corners, weak-inversion reference device, optional res_high_po segment
      - dc bench at all seven corners (step 7), `make crossings` (step 12)
-     - fixed for the present sizes; the constant-gm cell of step 6 has the res_high_po segment, and the dc bench gives 5.175, 5.398 and 5.621 mA at ss_80, sf_80 and fs_80 on the extracted block (bench manual), so the idd row passes; the crossings of step 12 are still to run
+     - fixed at the seven corners, open at the crossings. The constant-gm cell of step 6 has the res_high_po segment, and the dc bench gives 5.175, 5.398 and 5.621 mA at ss_80, sf_80 and fs_80 on the extracted block (bench manual), so the idd row passes at every corner of the limits file. The supply current fails 6 mA at ff and 80 C, at 80 C with resistors and capacitors low at every process, and at ff and 27 C with them low (crossing:idd)
    * - 3
      - shorting Cx moves S21 at 1.2 GHz by 0.7 to 2 dB only, so spec:s21 still passes
      - high

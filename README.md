@@ -13,7 +13,7 @@ chimatch sizes `chimatch_lna`, an inductorless, noise-cancelling wideband LNA fo
 
 ## Specification
 
-The rows hold from 0.1 to 1.2 GHz with 50 ohm source and load, at every corner of signoff/lna.limits.toml (tt at 27 C, ss at 80 C, ff at -20 C, sf and fs at -20 C and 80 C), after extraction.
+The rows hold from 0.1 to 1.2 GHz with 50 ohm source and load and vdd at 1.8 V, at every corner of signoff/lna.limits.toml (tt at 27 C, ss at 80 C, ff at -20 C, sf and fs at -20 C and 80 C), after extraction. The supply current rises with vdd and fails 6 mA at fs_80 with vdd 5 % high.
 
 | row | limit | kind |
 |---|---|---|
