@@ -82,12 +82,12 @@ Figures
 
 Under the spec rows of signoff/lna.limits.toml, s11_max_db and s22_max_db are negative by nature, so the sp bench lists them in ``as_printed``.
 
-The NF hand check
------------------
+The NF formula check
+--------------------
 
 The noise bench holds its 50 ohm source at 290 K at every corner. ngspice takes a resistor's instance ``temp`` as a rise on its nominal 300.15 K, so the deck reads the circuit temperature after an operating point and gives the source a ``dtemp`` of 16.85 C less that temperature. The cancellation case (tests/cases/cancellation_paths.sp) sets its source the same way.
 
-tests/noisebench.test runs the bench as committed at tt_27 and ss_80 with a known element in place of the block (tests/cases/noise_shunt.spice): a 50 ohm shunt at ``in``, at the circuit temperature T, read by a noiseless buffer of gain 100. The buffer's stiff output keeps the load's own noise, which the bench counts, off the board side. Through the package's input bond wire and DC block the noise factor is F = 1 + (T/290 K)(R_bond/R_s + \|Z_s\|²/(R_s R_shunt)), where Z_s is the source seen from ``in``. The test holds nf_200m_db against F at 0.2 GHz and nf_max_db against F at 1.2 GHz within 0.01 dB. Its run gave 3.1003 and 3.1487 dB at 27 C and 3.4749 and 3.5272 dB at 80 C, within 0.0001 dB of the hand values.
+tests/noisebench.test runs the bench as committed at tt_27 and ss_80 with a known element in place of the block (tests/cases/noise_shunt.spice): a 50 ohm shunt at ``in``, at the circuit temperature T, read by a noiseless buffer of gain 100. The buffer's stiff output keeps the load's own noise, which the bench counts, off the board side. Through the package's input bond wire and DC block the noise factor is F = 1 + (T/290 K)(R_bond/R_s + \|Z_s\|²/(R_s R_shunt)), where Z_s is the source seen from ``in``. The test holds nf_200m_db against F at 0.2 GHz and nf_max_db against F at 1.2 GHz within 0.01 dB. Its run gave 3.1003 and 3.1487 dB at 27 C and 3.4749 and 3.5272 dB at 80 C, within 0.0001 dB of the formula.
 
 The S21 cross-check
 -------------------
