@@ -35,7 +35,7 @@ Benches
    * - noise
      - .op for the circuit temperature, .ac at 1 Hz for the bias network's conductances, .noise from 0.1 to 1.2 GHz in 10 MHz steps
      - nf_max_db, nf_full_max_db, bias_nf_delta_db, and spot values at 0.1, 0.2, 0.6 and 1.2 GHz
-     - 4.5
+     - 5.9
    * - dc
      - .op
      - idd_ma, and the bias levels core_drop_mv (across the core resistor), vbn_v, vbp_v, sink_drop_mv (across R12), in_v and out_v

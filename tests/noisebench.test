@@ -27,12 +27,9 @@ proc formula_nf {corner frequency} {
     return [expr {10 * log10($factor)}]
 }
 
+# the project's log reader, which fails on a figure that is missing, repeated or not finite
 proc bench_nf {corner name} {
-    set figures [dict get $::runs $corner figures]
-    if {![dict exists $figures $name]} {
-        error "the noise bench printed no $name at $corner, see [dict get $::runs $corner log]"
-    }
-    return [dict get $figures $name]
+    return [chimatch::crosscheck::figure [dict get $::runs $corner log] $name]
 }
 
 proc compare {corner name frequency} {
